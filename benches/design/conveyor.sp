@@ -1,0 +1,89 @@
+* Pelif conveyors: y voltage to each z current at 2 MHz, with the real x loads
+
+.include $ROOT/circuit/pelif_filter.sp
+
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+iref vdd iref dc 10u
+rref vdd iref 10meg
+
+* controls
+vq qsel 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vten ten 0 0
+
+* y of each conveyor driven alone, z outputs held at mid-supply
+xbias vdd 0 iref ib3 ib1 ib2 ibt vag vag pelif_bias
+rtp ibt 0 50k
+vy3 y3 0 dc {vdd/2} ac 0
+vy1 y1 0 dc {vdd/2} ac 0
+vy2 y2 0 dc {vdd/2} ac 0
+x3 vdd 0 ib3 ten y3 x3 x3 zc3 bp3 zt3 pelif_docciii
+x1 vdd 0 ib1 y1 x1 x1 zf1 zo1 pelif_doccii
+x2 vdd 0 ib2 y2 x2 x2 zf2 zo2 pelif_doccii2
+vzc3 zc3 mid 0
+vbp3 bp3 mid 0
+vzt3 zt3 mid 0
+vzf1 zf1 mid 0
+vzo1 zo1 mid 0
+vzf2 zf2 mid 0
+vzo2 zo2 mid 0
+
+* real x loads: the resistor pair and the x half of the C2 bank
+vl3 x3 l3 0
+vl1 x1 l1 0
+vl2 x2 l2 0
+xrq vdd 0 l1 l3 vag qsel ten pelif_rq
+xc2 mid l2 0 trim3 trim2 trim1 trim0 pelif_cbank
+cw3 x3 0 20f
+cw1 x1 0 20f
+cw2 x2 0 20f
+
+.option method=gear reltol=1e-4
+.csparam vddc={vdd}
+.control
+foreach q 0 1
+  let qv = $q*vddc
+  alter vq dc = $&qv
+  foreach code 0 15
+    let tv = vddc*$code/15
+    alter vtrim3 dc = $&tv
+    alter vtrim2 dc = $&tv
+    alter vtrim1 dc = $&tv
+    alter vtrim0 dc = $&tv
+    alter vy3 ac = 1
+    alter vy1 ac = 1
+    alter vy2 ac = 1
+    ac lin 1 2e6 2e6
+    * phase in degrees of each z current against the ideal, which is v(y) times the load admittance
+    let y3load = i(vl3)/v(x3)
+    let y1load = i(vl1)/v(x1)
+    let y2load = i(vl2)/v(x2)
+    let ph_zc3 = 180/pi*cph(i(vzc3)/y3load)
+    let ph_bp3 = 180/pi*cph(i(vbp3)/y3load)
+    let ph_y3 = 180/pi*cph(-i(vy3)/y3load)
+    let ph_zf1 = 180/pi*cph(-i(vzf1)/y1load)
+    let ph_zo1 = 180/pi*cph(i(vzo1)/y1load)
+    let ph_zf2 = 180/pi*cph(-i(vzf2)/y2load)
+    let ph_zo2 = 180/pi*cph(i(vzo2)/(2*y2load))
+    let g_zc3 = mag(i(vzc3)/y3load)
+    let g_zf1 = mag(i(vzf1)/y1load)
+    let g_zf2 = mag(i(vzf2)/y2load)
+    let g_zo2 = mag(i(vzo2)/(2*y2load))
+    let ph_x3 = 180/pi*cph(v(x3))
+    let ph_x1 = 180/pi*cph(v(x1))
+    let ph_x2 = 180/pi*cph(v(x2))
+    let inductor = ph_zc3 + ph_zf1
+    let capacitor = ph_zf2
+    let net = inductor - capacitor
+    echo "q$q code$code: phase_deg zc3 $&ph_zc3 bp3 $&ph_bp3 y3 $&ph_y3 zf1 $&ph_zf1 zo1 $&ph_zo1 zf2 $&ph_zf2 zo2 $&ph_zo2"
+    echo "q$q code$code: gain zc3 $&g_zc3 zf1 $&g_zf1 zf2 $&g_zf2 zo2 $&g_zo2 x_phase_deg x3 $&ph_x3 x1 $&ph_x1 x2 $&ph_x2"
+    echo "q$q code$code: inductor_path_deg $&inductor capacitor_path_deg $&capacitor net_deg $&net"
+    echo "net_phase_deg = $&net"
+  end
+end
+.endc
+.end

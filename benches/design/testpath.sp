@@ -1,0 +1,203 @@
+pelif_testpath block bench
+
+* The DOCCIII's zt copy is modelled as a current source behind 5 MOhm and 50 fF.
+* Its DC level vzq only sets the small current that the 5 MOhm draws, and every
+* figure refers to the pin current i(vzm), so that level does not matter.
+.param ten_on=1 izt_pk=6u izt_ac=1 inj_ac=0
+.param vzq=1.2
+
+* supplies and bias
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+vibs ibs 0 {vdd}
+iib ibs ib 10u
+rib ibs ib 10meg
+cib ib 0 1p
+
+* test enable through 1 kOhm
+vten tens 0 {ten_on*vdd}
+rten tens ten 1k
+
+* zt source and pin ammeter
+izt 0 zs dc 0 ac {izt_ac} sin(0 {izt_pk} 2meg 0 0 0)
+rzt zs zq 5meg
+vzq zq 0 {vzq}
+czt zs 0 50f
+vzm zs zt 0
+
+* n_in held at vag
+vinj injn 0 dc {vdd/2} ac {inj_ac}
+vinjm inj injn 0
+cosc osc 0 10f
+
+xdut vdd 0 vddd ib ten zt inj osc pelif_testpath
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* transfer and limits from slow DC sweeps, each starting near zero
+dc izt -0.5u 15u 0.1u
+let tp_offset = 1e99
+let tp_op = 1e99
+let tp_zp = 1e99
+let tp_lp = 1e99
+let tp_lp10 = 1e99
+let tp_zmin = 1e99
+let tp_zmax = 1e99
+meas dc tp_offset find i(vinj) when i(vzm)=0
+meas dc tp_op find i(vinj) at=1u
+meas dc tp_zp find i(vzm) at=1u
+meas dc tp_lp find i(vinj) at=14.9u
+meas dc tp_lp10 find i(vinj) at=8u
+meas dc tp_zmax max v(zt)
+set vop = $&tp_op
+set vzp = $&tp_zp
+set vlp = $&tp_lp
+set vlp8 = $&tp_lp10
+set voff = $&tp_offset
+set vzmax = $&tp_zmax
+dc izt 0.5u -15u -0.1u
+let tp_om = 1e99
+let tp_zm = 1e99
+let tp_lm = 1e99
+let tp_lm10 = 1e99
+meas dc tp_om find i(vinj) at=-1u
+meas dc tp_zm find i(vzm) at=-1u
+meas dc tp_lm find i(vinj) at=-14.9u
+meas dc tp_lm10 find i(vinj) at=-8u
+meas dc tp_zmin min v(zt)
+let gain = ($vop - tp_om)/($vzp - tp_zm)
+echo "tp_gain = $&gain"
+let lp = $vlp*1e6
+let lm = tp_lm*1e6
+let lp8 = $vlp8*1e6
+let lm8 = tp_lm10*1e6
+echo "tp_limit_pos_ua = $&lp"
+echo "tp_limit_neg_ua = $&lm"
+echo "tp_inj_at_8ua_ua = $&lp8"
+echo "tp_inj_at_minus_8ua_ua = $&lm8"
+let sym = 100*(lp + lm)/(0.5*(lp - lm))
+echo "tp_limit_asym_pct = $&sym"
+let off = $voff*1e9
+echo "tp_offset_na = $&off"
+echo "tp_zt_min_v = $&tp_zmin"
+echo "tp_zt_max_v = $vzmax"
+
+* phase and input impedance
+ac lin 3 1meg 3meg
+let h = i(vinj)/i(vzm)
+let lag = -180/pi*cph(h)
+let tp_lag = 1e99
+let hm = mag(h)
+let tp_acg = 1e99
+meas ac tp_lag find lag at=2meg
+meas ac tp_acg find hm at=2meg
+echo "tp_phase_deg = $&tp_lag"
+echo "tp_gain_2mhz = $&tp_acg"
+ac lin 3 9meg 11meg
+let zin = mag(v(zt)/i(vzm))/1e3
+let tp_zin = 1e99
+meas ac tp_zin find zin at=10meg
+echo "tp_zin_10mhz_kohm = $&tp_zin"
+
+* oscillation at 6 uA peak
+tran 0.1n 3.2u 0 0.2n
+let tp_vh = 0.5*v(vddd)[0]
+let tz1 = 1e99
+let tz2 = 1e99
+let tr = 1e99
+let tf = 1e99
+meas tran tz1 when i(vzm)=0 rise=4
+meas tran tz2 when i(vzm)=0 fall=4
+meas tran tr when v(osc)=$&tp_vh rise=1 td=$&tz1
+meas tran tf when v(osc)=$&tp_vh fall=1 td=$&tz2
+let dr = (tr - tz1)*1e9
+let df = (tf - tz2)*1e9
+echo "tp_osc_delay_rise_ns = $&dr"
+echo "tp_osc_delay_fall_ns = $&df"
+let idd = 1e99
+let iddd = 1e99
+meas tran idd avg i(vvdd) from=2u to=3u
+meas tran iddd avg i(vvddd) from=2u to=3u
+let idd_ua = -idd*1e6
+let iddd_ua = -iddd*1e6
+echo "tp_idd_on_ua = $&idd_ua"
+echo "tp_iddd_on_ua = $&iddd_ua"
+* fundamental of the injected current against the zt current, over two periods
+let wt = 2*pi*2e6*time
+let zs1 = i(vzm)*sin(wt)
+let zc1 = i(vzm)*cos(wt)
+let js1 = i(vinj)*sin(wt)
+let jc1 = i(vinj)*cos(wt)
+let a1 = 1e99
+let b1 = 1e99
+let a2 = 1e99
+let b2 = 1e99
+meas tran a1 integ zs1 from=2u to=3u
+meas tran b1 integ zc1 from=2u to=3u
+meas tran a2 integ js1 from=2u to=3u
+meas tran b2 integ jc1 from=2u to=3u
+let lsph = 180/pi*(atan(b1/a1) - atan(b2/a2))
+let lsg = sqrt(a2^2 + b2^2)/sqrt(a1^2 + b1^2)
+echo "tp_large_signal_lag_deg = $&lsph"
+echo "tp_large_signal_gain = $&lsg"
+let pk = 1e99
+let mk = 1e99
+meas tran pk max i(vinj) from=2u to=3u
+meas tran mk min i(vinj) from=2u to=3u
+let pku = pk*1e6
+let mku = mk*1e6
+echo "tp_inj_peak_6ua_pos_ua = $&pku"
+echo "tp_inj_peak_6ua_neg_ua = $&mku"
+
+* limit at 2 MHz and 15 uA peak
+alterparam izt_pk=15u
+reset
+tran 0.1n 3.2u 0 0.2n
+let pk = 1e99
+let mk = 1e99
+meas tran pk max i(vinj) from=2u to=3u
+meas tran mk min i(vinj) from=2u to=3u
+let pku = pk*1e6
+let mku = mk*1e6
+echo "tp_inj_peak_15ua_pos_ua = $&pku"
+echo "tp_inj_peak_15ua_neg_ua = $&mku"
+
+* test mode off, with no zt current
+alterparam izt_pk=0
+alterparam ten_on=0
+reset
+tran 1n 2u
+let idd = 1e99
+let iddd = 1e99
+let leak = 1e99
+let vo = 1e99
+let vz = 1e99
+meas tran idd avg i(vvdd) from=1u to=2u
+meas tran iddd avg i(vvddd) from=1u to=2u
+meas tran leak avg i(vinj) from=1u to=2u
+meas tran vo find v(osc) at=2u
+meas tran vz find v(zt) at=2u
+let idd_ua = -idd*1e6
+let iddd_ua = -iddd*1e6
+let leak_na = abs(leak)*1e9
+echo "tp_idd_off_ua = $&idd_ua"
+echo "tp_iddd_off_ua = $&iddd_ua"
+echo "tp_off_leak_na = $&leak_na"
+echo "tp_off_osc_v = $&vo"
+echo "tp_off_zt_v = $&vz"
+
+* inj capacitance when off
+alterparam izt_ac=0
+alterparam inj_ac=1
+reset
+ac lin 3 1meg 3meg
+let cinj = abs(imag(i(vinj)))/(2*pi*frequency)*1e15
+let tp_cinj = 1e99
+meas ac tp_cinj find cinj at=2meg
+echo "tp_off_inj_cap_ff = $&tp_cinj"
+.endc
+
+.end

@@ -1,0 +1,36 @@
+* pelif_filter: minimum-configuration current-mode biquad, top level
+.subckt pelif_filter vdd vss vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc
+
+* bias and analog ground
+xbias vdd vss iref ib3 ib1 ib2 ibt vag vag pelif_bias
+
+* conveyors: x and xs join at the load
+x3 vdd vss ib3 ten in x3 x3 n1 bp zt pelif_docciii
+x1 vdd vss ib1 n1 x1 x1 in lp pelif_doccii
+x2 vdd vss ib2 in x2 x2 in hp pelif_doccii2
+
+* passives
+xrq vdd vss x1 x3 vag qsel ten pelif_rq
+xc1 n1 n1 vss trim3 trim2 trim1 trim0 pelif_cbank
+xc2 in x2 vss trim3 trim2 trim1 trim0 pelif_cbank
+
+* test path
+xtp vdd vss vddd ibt ten zt in osc pelif_testpath
+
+* estimated wire loads between blocks
+CW1 in vss 20f
+CW2 n1 vss 20f
+CW3 x1 vss 20f
+CW4 x2 vss 20f
+CW5 x3 vss 20f
+CW6 vag vss 20f
+CW7 zt vss 20f
+CW8 ib1 vss 20f
+CW9 ib2 vss 20f
+CW10 ib3 vss 20f
+CW11 ibt vss 20f
+CW12 lp vss 20f
+CW13 bp vss 20f
+CW14 hp vss 20f
+
+.ends pelif_filter

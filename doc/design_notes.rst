@@ -1,0 +1,75 @@
+Design notes
+============
+
+Failures met while the first circuit was brought up, each with its cause and
+the fix that the design now carries. All were seen in ngspice on the
+schematics at the typical corner unless a note says otherwise.
+
+Cascode bias at 0.47 V
+----------------------
+
+The first p cascode gate sat at 0.47 V instead of about 2 V. Its long bias
+diodes (8/8 um) needed 1.53 V of source-gate voltage at 10 uA, so the stack ran
+out of supply. The p bias devices are now 30/4 um (about 0.3 V of overdrive),
+and the cascode diode has its well on its own source.
+
+Sensed current lagging the C2 current
+-------------------------------------
+
+With the follower's 60 uA source on the shared p bias line, the current in the
+sense diode lagged the C2 current by 2 degrees although x followed y in phase.
+The x swing reached vbp through the large source's gate-drain capacitance and
+moved every p source on that line. A cascode now isolates the x current source
+and the bias lines carry 0.6 pF of decoupling. The lag from the load current to
+the follower's drain fell to about 0.6 degrees.
+
+Follower loop lagging 3.8 degrees
+---------------------------------
+
+A compensation capacitor from the follower gate to ground gave 21 MHz of loop
+bandwidth and 3.8 degrees of lag from y to x at 2 MHz, and 30 degrees of lag in
+DOCCII2's Z- copy at 8 MHz, which put the HP output 0.7 dB off the ideal at
+4 f0. The compensation capacitor now runs from y to the follower gate, which
+feeds y forward and leaves x within 0.3 degrees of y at 2 MHz. The loop sees
+the same capacitance, so its phase margin did not change.
+
+Peaking near 100 MHz with all of C2 on x2
+-----------------------------------------
+
+With the whole of C2 driven by DOCCII2, the HP response peaked by 11.7 dB near
+100 MHz. DOCCII2's Z- copy returns the C2 current into n_in, which is its own
+y, and the loop gain above the band is C2 over the small capacitance of n_in.
+A series RC on n_in (2.6 kOhm and 0.5 pF) left 8 dB of peaking and added
+unsensed capacitance. The bank is now two matched halves: C1 joins them on n1,
+C2 puts one on n_in and one on x2, and DOCCII2's HP copy has a gain of 2. The
+peaking fell to 3 dB and the loop's phase margin is 68 degrees.
+
+Fast corner at the end of the trim range
+----------------------------------------
+
+The first bank (3.0 pF fixed, 0.12 pF steps) trimmed typical to code 7 but
+the fast corner to code 15, the end of the range. At one code, fast and slow
+differ by a factor of 1.49 in f0. The bank now has 2.98 pF fixed and 0.14 pF
+steps, and the trim bench picks codes 6, 1 and 12 or 13 at typical, slow and
+fast.
+
+Band-pass gain low at Q = 2
+---------------------------
+
+With the three conveyors as first sized, the BP gain was -0.20 dB at Q = 1
+and -0.43 dB at Q = 2. The capacitor path lagged the inductor path by 2.4
+degrees (conveyor bench), which adds damping in proportion to Q. A 0.18 pF
+capacitor from DOCCII1's follower gate to ground now lags x1 by 1.5 degrees,
+and the BP gain is +0.02 dB and +0.04 dB at typical.
+
+Systematic LP offset of 2 uA
+----------------------------
+
+With no input, the LP output carried 2.0 uA on the nominal models, and every
+Z+ copy sank about 0.7 uA more than its standing-current source gave. The copy
+of the 10 uA input that makes vbp ran at 2.3 V of drain voltage against the
+input diode's 1 V, so vbp, and with it the 60 uA x current source, came out
+about 1% high while the 40 uA sink that follows ib did not. That copy now has a
+cascode, and the nominal LP offset is -0.2 uA. Its cascode gate and vbp hold
+each other up, so a 0.5/40 um device feeds vbnc about 1 uA at all times; the
+power-up bench settles in under 1 us at every corner.

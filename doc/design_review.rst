@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second set of cases was
+raised later against the same plan. Each finding is kept here with the fix that
+the design carries and the bench or run that covers it. Where the design moved
+away from the plan, the reason is given in the fix.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DOCCII2's follower pole with C2: a plain follower at 25 uA lags 6 to 11
+       degrees at 2 MHz into 4.1 pF, which fails bp_gain, q2 and function.
+     - serious
+     - The flipped-voltage follower of the plan was not built (see the second
+       set, case 2). Each conveyor uses a p follower whose drain current is
+       sensed, compensated between y and the follower gate so that x tracks y
+       in phase well above the loop crossover. C2 is split into two trimmed
+       halves, one on n_in, so DOCCII2 drives about 2.3 pF. DOCCII2 is a cell
+       of its own with a wider follower and a Z+ copy of gain 2.
+     - conveyor design bench; rows bp_gain, q2, function and osc_freq at every
+       corner
+   * - x-node capacitance copied as damping: 45 to 80 fF on x of DOCCIII and
+       DOCCII1 take Q to about 1.62 and the BP gain to -0.6 dB.
+     - serious
+     - The followers of DOCCIII and DOCCII1 are 60 um wide. The conveyor bench
+       prints every copy's phase with its sign against the real x load, and
+       DOCCII1's compensation is split so the two paths' net phase sits where
+       the BP gain is flat at both Q settings.
+     - conveyor design bench; rows q2 and bp_gain (extracted reruns wait for
+       the drawn DOCCIII)
+   * - Offset against the phase of the sense node: devices large enough for
+       0.3% per copy slow the copies by 5 to 8 degrees.
+     - serious
+     - Not met yet. The first cut uses 10/1 um copies, fast enough for the
+       phase budget, and the 40-sample sigma of the LP offset is 1.3 uA. The
+       row is in the pending list.
+     - row lp_offset (40 samples)
+   * - Trim range short at the slow corner: the plan's bank ends at 0.80 of
+       the nominal capacitance.
+     - serious
+     - The bank is 2.98 pF fixed plus 0.14 pF steps in two matched halves.
+       The trim bench picks code 6 at typical, 1 at slow and 12 or 13 at fast.
+     - trim bench, which prints its code; the slow, 85 C crossing is listed
+       to run outside CI
+   * - One-sided limiting in test mode lets n_in swing 0.25 to 0.37 V.
+     - serious
+     - The test path limits its injected current on both half-cycles, and ten
+       forces Q = 1 in the resistor pair.
+     - testmode bench, run with qsel high, prints the swing of n_in
+   * - vag buffer neither verified nor budgeted.
+     - moderate
+     - The buffer has force and sense pins and a class-AB output. It holds
+       34 ohm at 2 MHz and 183 ohm at 10 MHz at typical.
+     - vag design bench; stability bench opens the loop at vags at both Q
+       settings
+   * - Frequency rows judged at a fixed code.
+     - moderate
+     - ac, ac_q2, trim and testmode are command benches that pick the code at
+       27 C and 3.3 V with the corner's process, then hold it.
+     - the benches themselves
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DOCCII2's Z- copy returns the C2 current into its own y, a loop of gain
+       C2/Cn near 14 that no bench opened.
+     - serious
+     - Confirmed in simulation: with all of C2 on x2, HP peaked by 11.7 dB
+       near 100 MHz. Half of C2 now sits on n_in, so the loop gain above the
+       band is near one and its phase margin is 68 degrees at typical.
+     - stability bench opens the loop at DOCCII2's y; project row zf_loop_pm
+       (at least 45 degrees)
+   * - DOCCII2's inner flipped-voltage-follower loop has about 31 degrees of
+       margin with C2.
+     - serious
+     - No inner loop is built. The follower's drain current is sensed through
+       a cascode in a diode, so the only loop is the buffer loop, which the
+       stability bench opens at xs with the C2 half at code 15.
+     - stability bench, row loops_pm
+   * - Band-pass gain checked only at Q = 1, while the budget can miss it at
+       Q = 2.
+     - serious
+     - The ac bench prints bp_gain_db at Q = 1 and at Q = 2, and the row
+       judges both.
+     - ac bench, row bp_gain
+   * - Frequency-error rows with only an upper limit let a large negative
+       error pass.
+     - moderate
+     - freq_error_pct is an absolute value, tested with errors of either sign
+       beyond the limit. The model is not built yet, and its f0_error_pct
+       must be absolute as well (recorded with the model's pending row).
+     - tests of freq_error_pct; row osc_freq

@@ -1,0 +1,252 @@
+"""Command benches of the filter: trim search, AC, Q = 2 and test mode.
+
+signoff runs each as `python3 -m pelif.bench NAME` once per corner and sample.
+Every run first picks the trim code at 27 C and nominal supply with the
+corner's process, as a tester would, then holds that code at the corner.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuit" / "pelif_filter.sp"
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+CODES = range(16)
+
+
+class BenchError(Exception):
+    pass
+
+
+class Corner:
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.vddd = float(environ["SIGNOFF_VDDD"])
+        except (KeyError, OSError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}") from error
+
+    def header_at(self, temp, vdd):
+        """The corner's header with its temperature and supply replaced."""
+        text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", self.header)
+        text, vdds = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+        if temps != 1 or vdds != 1:
+            raise BenchError("header has no single .temp and .param vdd line to replace")
+        return text
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def testbench(code, qsel=0, ten=0, ten_delay=None):
+    """The filter as the receiver drives and loads it (see the datasheet's Testbench section)."""
+    bits = code_bits(code)
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vddd vddd 0 {vddd}",
+        "vmid mid 0 {vdd/2}",
+        "",
+        "* mixer output: current behind 2 Mohm || 0.1 pF",
+        "iin 0 in dc 0 ac 1",
+        "rmix in mid 2meg",
+        "cmix in 0 0.1p",
+        "",
+        "* reference: 10 uA behind 10 Mohm || 1 pF",
+        "iref vdd iref dc 10u",
+        "rref vdd iref 10meg",
+        "cref vdd iref 1p",
+        "",
+        "* static controls through 1 kOhm",
+        f"vq qs 0 {{{qsel}*vdd}}",
+        "rq qs qsel 1k",
+    ]
+    for bit, name in zip(bits, ("trim3", "trim2", "trim1", "trim0")):
+        lines += [f"v{name} {name}s 0 {{{bit}*vdd}}", f"r{name} {name}s {name} 1k"]
+    if ten_delay is None:
+        lines.append(f"vten tens 0 {{{ten}*vdd}}")
+    else:
+        lines.append(f"vten tens 0 pwl(0 0 {ten_delay:g} 0 {ten_delay + 1e-9:g} {{vdd}})")
+    lines += [
+        "rten tens ten 1k",
+        "",
+        "* outputs into 1 kOhm at mid-supply",
+        "vlp lp lpo 0",
+        "vbp bp bpo 0",
+        "vhp hp hpo 0",
+        "rlp lpo mid 1k",
+        "rbp bpo mid 1k",
+        "rhp hpo mid 1k",
+        "cosc osc 0 10f",
+        "",
+        "xf vdd 0 vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc pelif_filter",
+    ]
+    return "\n".join(lines)
+
+
+def deck(title, header, netlist, circuit, control):
+    return "\n".join([
+        f"* {title}",
+        header,
+        f".include {netlist}",
+        f".include {TOP}",
+        ".option method=gear reltol=1e-4",
+        circuit,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_ngspice(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*error|timestep too small|simulation\(s\) aborted", line, re.IGNORECASE)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {name}: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
+    return log
+
+
+def bp_vectors(prefix):
+    return f"let {prefix}_re = real(i(vbp))\nlet {prefix}_im = imag(i(vbp))"
+
+
+def trim_search(corner):
+    """BP peak of every code at 27 C and 3.3 V; returns the chosen code."""
+    control = []
+    for code in CODES:
+        for bit, name in zip(code_bits(code), ("trim3", "trim2", "trim1", "trim0")):
+            control.append(f"alter v{name} dc = {bit * TRIM_VDD:g}")
+        control += [
+            "ac dec 200 5e5 8e6",
+            bp_vectors("bp"),
+            f"wrdata trim_{code:02d}.txt bp_re bp_im",
+        ]
+    text = deck("trim search", corner.header_at(TRIM_TEMP, TRIM_VDD), corner.netlist,
+                testbench(0), "\n".join(control))
+    run_ngspice(corner.folder, "trim", text)
+    f0s = []
+    for code in CODES:
+        table = measure.read_table(corner.folder / f"trim_{code:02d}.txt", required=("frequency", "bp_re", "bp_im"))
+        f0s.append(measure.bandpass_peak(table["frequency"], table["bp_re"] + 1j * table["bp_im"]).f0)
+    return measure.choose_trim(list(CODES), f0s)
+
+
+def ac_response(corner, code, qsel, name):
+    control = "\n".join([
+        "ac dec 100 1e5 2e7",
+        "let lp_re = real(i(vlp))", "let lp_im = imag(i(vlp))",
+        bp_vectors("bp"),
+        "let hp_re = real(i(vhp))", "let hp_im = imag(i(vhp))",
+        f"wrdata {name}.txt lp_re lp_im bp_re bp_im hp_re hp_im",
+    ])
+    text = deck(f"AC at {corner.name}, code {code}, qsel {qsel}", corner.header, corner.netlist,
+                testbench(code, qsel=qsel), control)
+    run_ngspice(corner.folder, name, text)
+    table = measure.read_table(corner.folder / f"{name}.txt")
+    f = table["frequency"]
+    return (f, table["lp_re"] + 1j * table["lp_im"], table["bp_re"] + 1j * table["bp_im"],
+            table["hp_re"] + 1j * table["hp_im"])
+
+
+def report(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def bench_trim(corner):
+    choice = trim_search(corner)
+    f, lp, bp, hp = ac_response(corner, choice.code, 0, "ac_q1")
+    report("f0_hz", measure.bandpass_peak(f, bp).f0, 7)
+    report("code", choice.code)
+    report("code_at_end", int(choice.at_end))
+
+
+def bench_ac(corner):
+    choice = trim_search(corner)
+    f, lp, bp, hp = ac_response(corner, choice.code, 0, "ac_q1")
+    peak = measure.bandpass_peak(f, bp)
+    error = measure.response_error_db(f, lp, bp, hp, peak.f0, peak.q)
+    report("response_error_db", error.error_db)
+    report("bp_gain_db", measure.gain_db_at(f, bp, peak.f0))
+    report("f0_hz", peak.f0, 7)
+    report("q", peak.q)
+    report("code", choice.code)
+
+    # band-pass gain at Q = 2 as well, since the specification does not limit it to Q = 1
+    f, lp, bp, hp = ac_response(corner, choice.code, 1, "ac_q2")
+    peak = measure.bandpass_peak(f, bp)
+    report("bp_gain_db", measure.gain_db_at(f, bp, peak.f0))
+
+
+def bench_ac_q2(corner):
+    choice = trim_search(corner)
+    f, lp, bp, hp = ac_response(corner, choice.code, 1, "ac_q2")
+    peak = measure.bandpass_peak(f, bp)
+    report("q", peak.q)
+    report("f0_hz", peak.f0, 7)
+    report("code", choice.code)
+
+
+def bench_testmode(corner, t_enable=2e-6, t_stop=40e-6):
+    choice = trim_search(corner)
+
+    # AC reference: test mode forces Q = 1 whatever qsel says
+    f, lp, bp, hp = ac_response(corner, choice.code, 0, "ac_q1")
+    f_ac = measure.bandpass_peak(f, bp).f0
+
+    control = "\n".join([
+        f"tran 5n {t_stop:g} 0 5n",
+        "let nin = v(in)",
+        "let oscv = v(osc)",
+        "wrdata testmode.txt nin oscv",
+    ])
+    text = deck(f"test mode at {corner.name}, code {choice.code}", corner.header, corner.netlist,
+                testbench(choice.code, qsel=1, ten_delay=t_enable), control)
+    run_ngspice(corner.folder, "testmode", text)
+    table = measure.read_table(corner.folder / "testmode.txt", required=("time", "nin", "oscv"))
+    t = table["time"]
+    osc = measure.oscillation(t, table["oscv"] - corner.vddd / 2)
+    nin = measure.oscillation(t, table["nin"])
+    report("freq_error_pct", measure.freq_error_pct(osc.frequency, f_ac))
+    report("start_us", measure.start_time(t, table["nin"], t_enable) * 1e6)
+    report("osc_hz", osc.frequency, 7)
+    report("ac_f0_hz", f_ac, 7)
+    report("nin_swing_mv", nin.amplitude * 1e3)
+    report("code", choice.code)
+
+
+BENCHES = {"trim": bench_trim, "ac": bench_ac, "ac_q2": bench_ac_q2, "testmode": bench_testmode}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m pelif.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Corner())
+    except (BenchError, measure.MeasurementError, OSError) as error:
+        print(f"bench {argv[1]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
