@@ -37,7 +37,8 @@ testmode:
 # design benches, recorded under runs/
 conveyor vag rq testpath:
 	@mkdir -p runs
-	$(SIGNOFF) sim $(DESIGN) $@ --corner tt --out build/design/$@ > runs/$@_tt.txt 2>&1; \
+	@echo "# make $@: signoff sim $(DESIGN) $@ --corner tt, schematics, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD 2>/dev/null)" > runs/$@_tt.txt
+	$(SIGNOFF) sim $(DESIGN) $@ --corner tt --out build/design/$@ >> runs/$@_tt.txt 2>&1; \
 		status=$$?; \
 		grep -h -E '^(q[01] code|[a-z0-9_]+ += )' build/design/$@/spec/$@/tt/run.log >> runs/$@_tt.txt; \
 		cat runs/$@_tt.txt; exit $$status

@@ -39,7 +39,8 @@ cosc osc 0 10f
 
 xf vdd 0 vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc pelif_filter
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the operating point converge at Q = 2; it draws under 4 pA.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 tran 10n 30u

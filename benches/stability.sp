@@ -12,7 +12,8 @@ rref vdd iref 10meg
 cref vdd iref 1p
 
 * controls: code 15, so C2 is at its largest
-vq qs 0 0
+vq qs 0 {qlevel*vdd}
+.param qlevel=0
 rq qs qsel 1k
 vtrim trims 0 {vdd}
 rtrim3 trims trim3 1k
@@ -65,12 +66,15 @@ ly2 in y2 1g
 cy2 ty2 y2 1
 vy2 ty2 0 dc 0 ac 0
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the operating point converge at Q = 2; it draws under 4 pA.
+.option method=gear reltol=1e-4 rshunt=1e12
+.nodeset v(in)={vdd/2} v(n1)={vdd/2} v(x1)={vdd/2} v(x2)={vdd/2} v(x3)={vdd/2} v(xs1)={vdd/2} v(xs2)={vdd/2} v(xs3)={vdd/2} v(y2)={vdd/2} v(vag)={vdd/2} v(vags)={vdd/2}
 .csparam vddc={vdd}
 .control
 foreach q 0 1
-  let qv = $q*vddc
-  alter vq dc = $&qv
+  * a fresh operating point for each Q setting
+  alterparam qlevel=$q
+  reset
   foreach loop 3 1 2
     alter v$loop ac = 1
     ac dec 40 1e4 2e9
@@ -103,11 +107,15 @@ foreach q 0 1
   let zfgain = db(zfloop)
   let zfphase = 180/pi*cph(zfloop)
   meas ac zf_peak max zfgain from=20e6 to=2e9
-  meas ac zf_ugf when zfgain=0 fall=last
-  meas ac zf_phase find zfphase when zfgain=0 fall=last
-  let zf_pm = 180 + zf_phase - 360*floor((zf_phase + 180)/360)
+  * The margin is the least distance from -180 degrees wherever the gain is at
+  * or above unity above 20 MHz, so it also holds if the gain never crosses.
+  let zfmargin = 180 + zfphase - 360*floor((zfphase + 180)/360)
+  let applies = (zfgain ge 0)*(frequency ge 20e6)
+  let zf_pm = vecmin(zfmargin + 1000*(1 - applies))
+  if zf_pm gt 180
+    let zf_pm = 180
+  end
   echo "zf_loop_peak_db = $&zf_peak"
-  echo "zf_loop_ugf_hz = $&zf_ugf"
   echo "zf_loop_pm_deg = $&zf_pm"
   alter vy2 ac = 0
 end

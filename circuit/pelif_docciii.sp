@@ -4,7 +4,7 @@
 * bias from the 10 uA input
 XMN0 ib ib vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u      ; long, DC only
 XMN1 mn1 ib vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMN1C vbp vbnc mn1 vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u     ; holds mn1 at the diode's voltage, so vbp copies 10 uA exactly
+XMN1C vbp vbpc mn1 vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u    ; holds mn1 near the diode's voltage, so vbp copies 10 uA closely
 XMP0 vbp vbp vdd vdd sg13_hv_pmos w=30u l=4u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u   ; 10 uA p unit, 0.3 V overdrive
 XCD1 vdd vbp cap_cmim w=20u l=20u                                                      ; x swing couples into vbp through the big sources
 XCD2 ib vss cap_cmim w=20u l=20u
@@ -14,9 +14,6 @@ XMP1 vbnc vbp vdd vdd sg13_hv_pmos w=30u l=4u ng=3 as=7.2p ad=7.2p ps=41.4u pd=4
 XMNC1 vbnc vbnc nc1 vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; cascode density at half current
 XMNS1 nc1 nc1 vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u      ; sense density at half current
 XCD4 vbnc vss cap_cmim w=20u l=20u
-* vbnc and vbp hold each other up through xmn1c, so they also rest at zero
-* current. A long device feeds vbnc about 1 uA at all times to leave that state.
-XMSU vbnc vss vdd vdd sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * p cascode gate
 XMN2 vbpc ib vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u

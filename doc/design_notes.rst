@@ -70,6 +70,20 @@ Z+ copy sank about 0.7 uA more than its standing-current source gave. The copy
 of the 10 uA input that makes vbp ran at 2.3 V of drain voltage against the
 input diode's 1 V, so vbp, and with it the 60 uA x current source, came out
 about 1% high while the 40 uA sink that follows ib did not. That copy now has a
-cascode, and the nominal LP offset is -0.2 uA. Its cascode gate and vbp hold
-each other up, so a 0.5/40 um device feeds vbnc about 1 uA at all times; the
-power-up bench settles in under 1 us at every corner.
+cascode whose gate is the p cascode bias, which depends on ib alone, and the
+nominal LP offset is -0.39 uA. A first version took the cascode gate from vbnc,
+which vbp itself makes. That pair could rest at zero current and needed a
+start-up device, and the stability bench's operating point then failed to
+converge at Q = 2.
+
+Test-path limit overshooting at 2 MHz
+-------------------------------------
+
+The test path's upper limit held 4.96 uA in a slow sweep but let 6.8 uA
+through at 2 MHz with 6 uA of drive, and 9.3 uA with 15 uA. The excess mirror
+that sets that limit was off for most of the cycle, and its gate fell to about
+20 mV, so it engaged 15 to 20 ns late on each positive half-cycle. In the
+filter at the slow corner the injected current then carried several uA of DC.
+A follower from a replica bias now holds that gate just below turn-on, a
+second one does the same for the lower limit's mirror, and the limits hold
++-5.3 uA at 2 MHz at every corner on the block bench.

@@ -100,7 +100,8 @@ def deck(title, header, netlist, circuit, control):
         header,
         f".include {netlist}",
         f".include {TOP}",
-        ".option method=gear reltol=1e-4",
+        "* A 1 TOhm shunt on every node lets the operating point converge at Q = 2.",
+        ".option method=gear reltol=1e-4 rshunt=1e12",
         circuit,
         ".control",
         "set wr_singlescale",
@@ -213,6 +214,8 @@ def bench_testmode(corner, t_enable=2e-6, t_stop=40e-6):
     f_ac = measure.bandpass_peak(f, bp).f0
 
     control = "\n".join([
+        # A finer charge tolerance carries the limiter's fast edges at the slow corner.
+        "option chgtol=1e-15",
         f"tran 5n {t_stop:g} 0 5n",
         "let nin = v(in)",
         "let oscv = v(osc)",

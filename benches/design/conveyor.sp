@@ -42,7 +42,8 @@ cw3 x3 0 20f
 cw1 x1 0 20f
 cw2 x2 0 20f
 
-.option method=gear reltol=1e-4
+* A 1 TOhm shunt on every node lets the operating point converge at Q = 2; it draws under 4 pA.
+.option method=gear reltol=1e-4 rshunt=1e12
 .csparam vddc={vdd}
 .control
 foreach q 0 1

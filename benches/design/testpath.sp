@@ -151,6 +151,14 @@ let pku = pk*1e6
 let mku = mk*1e6
 echo "tp_inj_peak_6ua_pos_ua = $&pku"
 echo "tp_inj_peak_6ua_neg_ua = $&mku"
+echo "tp_peak_pos_6u_ua = $&pku"
+echo "tp_peak_neg_6u_ua = $&mku"
+* Mean over two whole periods. Note that the 5 MOhm draws up to 90 nA of DC out of
+* zt (slow corner), which shows up here times 1.2.
+let dc = 1e99
+meas tran dc avg i(vinj) from=2u to=3u
+let dc_na = dc*1e9
+echo "tp_dc_6u_na = $&dc_na"
 
 * limit at 2 MHz and 15 uA peak
 alterparam izt_pk=15u
@@ -164,6 +172,12 @@ let pku = pk*1e6
 let mku = mk*1e6
 echo "tp_inj_peak_15ua_pos_ua = $&pku"
 echo "tp_inj_peak_15ua_neg_ua = $&mku"
+echo "tp_peak_pos_15u_ua = $&pku"
+echo "tp_peak_neg_15u_ua = $&mku"
+let dc = 1e99
+meas tran dc avg i(vinj) from=2u to=3u
+let dc_na = dc*1e9
+echo "tp_dc_15u_na = $&dc_na"
 
 * test mode off, with no zt current
 alterparam izt_pk=0

@@ -1,0 +1,140 @@
+Pelif datasheet
+===============
+
+Pelif is a current-mode biquad for the IF channel of a low-IF receiver. The
+mixer's output current enters n_in, and three current outputs deliver the
+low-pass, band-pass and high-pass responses of one biquad at 2.0 MHz, with
+Q = 1 or Q = 2 at the same f0. It runs from one 3.0 to 3.6 V supply on IHP
+SG13G2's 3.3 V devices, and its only logic output, osc, sits on the 1.2 V
+logic supply.
+
+Every figure on this page comes from the schematics, simulated with junction
+areas and estimated wire loads, in the signoff run named under each table.
+No block has been drawn yet, so nothing here is from an extracted layout.
+
+How it works
+------------
+
+The circuit is the minimum-configuration single-input three-output biquad of
+"Minimum Configuration Insensitive Multifunctional Current-Mode Biquad Using
+Current Conveyors and All-Grounded Passive Components" (section 2). The DOCCIII
+copies the voltage of n_in onto R2 and returns the same current into n_in from
+its Y mirror, so n_in sees R2. Its Z+ copy charges C1, DOCCII1 copies the
+voltage of C1 onto R1, and its Z- copy draws ILP = IBP/(sR1C1) from n_in, so
+n_in also sees an inductor of R1·R2·C1. DOCCII2 copies n_in onto its half of
+C2 and returns that current too. n_in is therefore a parallel resonator, and
+with V its voltage against vag::
+
+    ILP/Iin = 1/(s²R1R2C1C2 + sR1C1 + 1)
+    IBP = sR1C1·ILP,  IHP = s²R1R2C1C2·ILP
+    w0 = 1/sqrt(R1R2C1C2),  Q = sqrt(R2C2/(R1C1))
+
+R1 = R2 = 20 kOhm and C1 = C2 = 4.0 pF give f0 = 1.99 MHz at Q = 1. With qsel
+high, R1 becomes 10 kOhm and R2 40 kOhm, which keeps R1·R2 and so f0.
+
+Each conveyor is a p-input buffer that drives x through a p follower whose
+well sits on x. The follower's drain current is sensed through a cascode in a
+diode, and cascoded copies of that diode current, with their standing current
+cancelled, give the Z outputs. The buffer is compensated from y to the follower
+gate rather than to ground, so x follows y in phase far above the loop's
+crossover. C2 is built as two matched halves: one sits on n_in, the other on
+x of DOCCII2, whose HP copy therefore has a gain of 2. This keeps the loop that
+DOCCII2's Z- copy closes through n_in below unity gain above the band.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - logic supply, feeds only the output inverter of osc
+   * - iref
+     - input
+     - vdd
+     - 10 uA reference current flowing into the pin
+   * - in
+     - input
+     - vdd
+     - mixer output current; the filter biases the node at vdd/2
+   * - lp, bp, hp
+     - output
+     - vdd
+     - filter currents into a load at mid-supply
+   * - qsel
+     - input
+     - 3.3 V static
+     - low for Q = 1, high for Q = 2
+   * - trim3 .. trim0
+     - input
+     - 3.3 V static
+     - trim code of C1 and C2; the capacitance rises with the code
+   * - ten
+     - input
+     - 3.3 V static
+     - test enable; also forces Q = 1
+   * - osc
+     - output
+     - vddd
+     - test-mode oscillation, squared
+
+Key figures
+-----------
+
+RESULTS_TABLE
+
+Response at the typical corner, trimmed, Q = 1 and Q = 2 (ac bench of the
+same run; plots made by ``python3 -m pelif.plots``):
+
+.. image:: ac_q1_tt.png
+.. image:: ac_q2_tt.png
+
+Trim
+----
+
+The trim code is picked at 27 C and 3.3 V with the corner's process, as a
+tester would, and is then held over supply and temperature. Each code step
+adds 0.14 pF to C1 and to C2 (3.3% of the whole capacitor). In the run above
+typical picks code 6, slow code 1 and fast code 12, which leaves a few codes
+of range at each end. A code of 0 or 15 means the part is out of range.
+
+Test mode
+---------
+
+With ten high, the test path feeds 1.2 times the DOCCIII's test copy of IBP
+back into n_in, limited to about +-5 uA, and ten also forces Q = 1. The damping
+term becomes negative, so the filter oscillates at its own f0, and a current
+comparator with a little hysteresis squares the oscillation into osc. The
+enable edge itself kicks n_in, so the oscillation reaches its final amplitude
+within about a microsecond. From a small start it would grow at about
+0.1 w0 (1.26 per us) and still settle well inside the 50 us allowed.
+
+.. image:: testmode_tt.png
+
+Testbench conditions
+--------------------
+
+Every bench drives the filter as the receiver would. The input comes from a
+current source behind 2 MOhm in parallel with 0.1 pF, each output drives
+1 kOhm to a vdd/2 source, iref comes from 10 uA behind 10 MOhm and 1 pF, and
+the control pins switch through 1 kOhm. The corners are typical (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, -20 C, wcs resistors and capacitors) and fast (ff,
+3.6 V, 85 C, bcs resistors and capacitors). The offset row uses 40 fixed-seed
+mismatch samples at typical.
+
+Open items
+----------
+
+The LP offset misses its limit (1.25 uA sigma against 500 nA), and the
+drawn DOCCIII, the Verilog-A model and the counter with its flow are not built
+yet. The list that CI prints, signoff/pending, gives each with its reason.
