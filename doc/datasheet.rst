@@ -91,7 +91,150 @@ Pins
 Key figures
 -----------
 
-RESULTS_TABLE
+Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean clone of commit
+64066e3 on 2026-12-24, on the schematics. Where names the corner of the worst value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - LP, BP and HP against the ideal biquad of the measured f0 and Q, typical
+     - at most 0.5
+     - 0.19688
+     - dB
+     - tt
+     - met on the schematic
+   * - LP, BP and HP against the ideal biquad of the measured f0 and Q
+     - at most 1
+     - 0.31437
+     - dB
+     - fast
+     - met on the schematic
+   * - Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held
+     - at least 1920000, at most 2080000
+     - 1.9699e+06
+     - Hz
+     - tt
+     - met on the schematic
+   * - Q at setting 2
+     - at least 1.7, at most 2.3
+     - 2.1404
+     -  
+     - fast
+     - met on the schematic
+   * - Band-pass gain at f0
+     - at least -0.5, at most 0.5
+     - 0.36137
+     - dB
+     - fast
+     - met on the schematic
+   * - Low-pass output offset current, no offset trim, mismatch sigma
+     - at most 500
+     - 1086
+     - nA
+     - tt, sigma of 40 samples
+     - missed on the schematic
+   * - THD at the low-pass output, 10 uA peak at 200 kHz
+     - at most -40
+     - -52.78
+     - dB
+     - fast
+     - met on the schematic
+   * - Test-mode frequency against the same corner's AC f0
+     - at most 5
+     - 1.5359
+     - %
+     - fast
+     - met on the schematic
+   * - Test-mode oscillation at 90% amplitude after enable
+     - at most 50
+     - 1.0057
+     - us
+     - fast
+     - met on the schematic
+   * - Supply current at Q = 1 with the test path off
+     - at most 900
+     - 679.51
+     - uA
+     - tt
+     - met on the schematic
+   * - Phase margin of every feedback amplifier with its real load
+     - at least 45
+     - 59.379
+     - deg
+     - fast
+     - met on the schematic
+   * - Settling of the operating point after a supply ramp
+     - at most 20
+     - 1.237
+     - us
+     - slow
+     - met on the schematic
+   * - Model f0 against the transistors
+     - at most 3
+     -  
+     - %
+     -  
+     - not measured
+   * - Counter self-checking bench failures
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured
+   * - Counter outputs unknown after reset
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured
+   * - Counter setup slack, slow and fast
+     - at least 0
+     -  
+     - ns
+     -  
+     - not measured
+   * - Counter hold slack, slow and fast
+     - at least 0
+     -  
+     - ns
+     -  
+     - not measured
+   * - Counter routing violations
+     - at most 0
+     -  
+     -  
+     -  
+     - not measured
+   * - Q at setting 2 within 10%
+     - at least 1.8, at most 2.2
+     - 2.1404
+     -  
+     - fast
+     - met on the schematic (stretch)
+   * - THD at the low-pass output, stretch
+     - at most -46
+     - -52.78
+     - dB
+     - fast
+     - met on the schematic (stretch)
+   * - Area of the drawn DOCCIII core
+     - no limit
+     -  
+     - um2
+     -  
+     - not measured (stretch)
+   * - Phase margin of the loop that DOCCII2's Z- copy closes through its own y input
+     - at least 45
+     - 65.399
+     - deg
+     - fast
+     - met on the schematic
 
 Response at the typical corner, trimmed, Q = 1 and Q = 2 (ac bench of the
 same run; plots made by ``python3 -m pelif.plots``):
@@ -135,6 +278,6 @@ mismatch samples at typical.
 Open items
 ----------
 
-The LP offset misses its limit (1.25 uA sigma against 500 nA), and the
+The LP offset misses its limit (1.09 uA sigma against 500 nA), and the
 drawn DOCCIII, the Verilog-A model and the counter with its flow are not built
 yet. The list that CI prints, signoff/pending, gives each with its reason.

@@ -41,7 +41,7 @@ Findings on the plan
        0.3% per copy slow the copies by 5 to 8 degrees.
      - serious
      - Not met yet. The first cut uses 10/1 um copies, fast enough for the
-       phase budget, and the 40-sample sigma of the LP offset is 1.3 uA. The
+       phase budget, and the 40-sample sigma of the LP offset is 1.09 uA. The
        row is in the pending list.
      - row lp_offset (40 samples)
    * - Trim range short at the slow corner: the plan's bank ends at 0.80 of
