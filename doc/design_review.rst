@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began, and a second set of cases was
 raised later against the same plan. Each finding is kept here with the fix that
 the design carries and the bench or run that covers it. Where the design moved
-away from the plan, the reason is given in the fix.
+away from the plan, the reason is given in the fix. That revised plan has not
+yet had a review of its own, and stands on the list of open items.
 
 Findings on the plan
 --------------------
