@@ -259,8 +259,10 @@ back into n_in, limited to about +-5 uA, and ten also forces Q = 1. The damping
 term becomes negative, so the filter oscillates at its own f0, and a current
 comparator with a little hysteresis squares the oscillation into osc. The
 enable edge itself kicks n_in, so the oscillation reaches its final amplitude
-within about a microsecond. From a small start it would grow at about
-0.1 w0 (1.26 per us) and still settle well inside the 50 us allowed.
+within about a microsecond. Growth from a small start was not simulated,
+because a run with ten high from the first step already sat on the final
+oscillation. From the test path's measured gain of 1.19 it should grow at
+about 0.1 w0 (1.2 per us) and settle well inside the 50 us allowed.
 
 .. image:: testmode_tt.png
 
@@ -278,6 +280,10 @@ mismatch samples at typical.
 Open items
 ----------
 
-The LP offset misses its limit (1.09 uA sigma against 500 nA), and the
+The LP offset misses its limit (1.09 uA sigma against 500 nA). Without
+mismatch the LP output also carries a systematic -0.4 uA at typical, -2.9 uA
+at slow and +0.6 uA at fast (final value of the power_up bench in the signoff
+run of commit 513a236, whose circuits equal those above);
+no row limits it, and it is not yet explained. The
 drawn DOCCIII, the Verilog-A model and the counter with its flow are not built
 yet. The list that CI prints, signoff/pending, gives each with its reason.
