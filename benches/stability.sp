@@ -36,11 +36,13 @@ x3 vdd 0 ib3 ten in x3 xs3 n1 bp zt pelif_docciii
 x1 vdd 0 ib1 n1 x1 xs1 in lp pelif_doccii
 x2 vdd 0 ib2 y2 x2 xs2 in hp pelif_doccii2
 xrq vdd 0 x1 x3 vag qsel ten pelif_rq
-xc1 n1 n1 0 trim3 trim2 trim1 trim0 pelif_cbank
+xc1 n1c n1c 0 trim3 trim2 trim1 trim0 pelif_cbank
+xrl n1 n1c 0 rppd w=2u l=11.27u b=0
 xc2 in x2 0 trim3 trim2 trim1 trim0 pelif_cbank
 xtp vdd 0 vddd ibt ten zt in osc pelif_testpath
 cw1 in 0 20f
 cw2 n1 0 20f
+cw15 n1c 0 5f
 cw3 x1 0 20f
 cw4 x2 0 20f
 cw5 x3 0 20f

@@ -1,4 +1,4 @@
-* Pelif THD at the LP output, 10 uA peak at 200 kHz
+* Pelif THD at the LP output, 10 uA peak at 200 kHz, Q = 1 and Q = 2
 
 .include $ROOT/circuit/pelif_filter.sp
 
@@ -16,8 +16,10 @@ iref vdd iref dc 10u
 rref vdd iref 10meg
 cref vdd iref 1p
 
-* Q = 1, code 7, test off
-vq qsel 0 0
+* Q from qlevel through 1 kOhm, code 7, test off
+vq qs 0 {qlevel*vdd}
+.param qlevel=0
+rq qs qsel 1k
 vtrim3 trim3s 0 0
 vtrim2 trim2s 0 {vdd}
 vtrim1 trim1s 0 {vdd}
@@ -43,10 +45,22 @@ xf vdd 0 vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc pelif_filter
 .option method=gear reltol=1e-4 rshunt=1e12
 
 .control
-tran 5n 60u 20u 5n
-let lp = i(vlp)
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt lp
+
+* Q = 1
+tran 5n 60u 20u 5n
+let lp = i(vlp)
+wrdata thd_q1.txt lp
+
+* Q = 2
+* Plots are cleared first, so a failed run leaves no Q = 1 vector to write.
+destroy all
+alterparam qlevel=1
+reset
+tran 5n 60u 20u 5n
+let lp = i(vlp)
+wrdata thd_q2.txt lp
 .endc
 .end

@@ -1,29 +1,32 @@
-* pelif_cbank: trimmed filter capacitor in two matched halves (C1 joins them, C2 splits them)
+* pelif_cbank: trimmed filter capacitor in two parts of 3:1 (C1 joins them, C2 splits them)
 .subckt pelif_cbank ca cb vss trim3 trim2 trim1 trim0
 
-* Fixed parts are 1.49 pF each. With the node capacitance that the conveyors
-* add (about 0.3 pF on n_in and x2), typical trims to code 6 or 7.
-* half a
-XCA0 ca vss cap_cmim w=31.4u l=31.4u
-XCA1 ca a0 cap_cmim w=6.75u l=6.75u        ; 0.07 pF, one step of 3.3% on the whole capacitor
-XCA2 ca a1 cap_cmim w=9.57u l=9.57u        ; 0.14 pF
-XCA3 ca a2 cap_cmim w=13.56u l=13.56u      ; 0.28 pF
-XCA4 ca a3 cap_cmim w=19.2u l=19.2u      ; 0.56 pF
-XSA0 a0 trim0 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; about 0.5 kOhm on, loss far under 0.1% of 1/R2
-XSA1 a1 trim1 vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XSA2 a2 trim2 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XSA3 a3 trim3 vss vss sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+* Every part of the bank is split 3:1, so cb holds a quarter of the whole
+* capacitor at every code and DOCCII2's HP copy of gain 4 stays exact. The fixed
+* parts total 2.98 pF. With the node capacitance that the conveyors add (about
+* 0.3 pF on n_in and x2), typical trims to code 6 or 7.
 
-* half b
-XCB0 cb vss cap_cmim w=31.4u l=31.4u
-XCB1 cb b0 cap_cmim w=6.75u l=6.75u
-XCB2 cb b1 cap_cmim w=9.57u l=9.57u
-XCB3 cb b2 cap_cmim w=13.56u l=13.56u
-XCB4 cb b3 cap_cmim w=19.2u l=19.2u
-XSB0 b0 trim0 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSB1 b1 trim1 vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XSB2 b2 trim2 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XSB3 b3 trim3 vss vss sg13_hv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
+* part a, three quarters
+XCA0 ca vss cap_cmim w=39.05u l=39.05u
+XCA1 ca a0 cap_cmim w=8.31u l=8.31u        ; 0.105 pF, with b0 one step of 3.3% on the whole capacitor
+XCA2 ca a1 cap_cmim w=11.78u l=11.78u      ; 0.21 pF
+XCA3 ca a2 cap_cmim w=16.68u l=16.68u      ; 0.42 pF
+XCA4 ca a3 cap_cmim w=23.61u l=23.61u      ; 0.84 pF
+XSA0 a0 trim0 vss vss sg13_hv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; about 0.35 kOhm on, loss far under 0.1% of 1/R2
+XSA1 a1 trim1 vss vss sg13_hv_nmos w=12u l=0.5u ng=2 as=4.08p ad=3.48p ps=25.36u pd=13.16u
+XSA2 a2 trim2 vss vss sg13_hv_nmos w=24u l=0.5u ng=3 as=7.36p ad=6.16p ps=37.4u pd=25.2u
+XSA3 a3 trim3 vss vss sg13_hv_nmos w=48u l=0.5u ng=6 as=12.72p ad=11.52p ps=75.36u pd=51.16u
+
+* part b, one quarter
+XCB0 cb vss cap_cmim w=21.33u l=21.33u
+XCB1 cb b0 cap_cmim w=4.78u l=4.78u        ; 0.035 pF
+XCB2 cb b1 cap_cmim w=6.78u l=6.78u        ; 0.07 pF
+XCB3 cb b2 cap_cmim w=9.61u l=9.61u        ; 0.14 pF
+XCB4 cb b3 cap_cmim w=13.61u l=13.61u      ; 0.28 pF
+XSB0 b0 trim0 vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; a third of part a's switch, same time constant
+XSB1 b1 trim1 vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSB2 b2 trim2 vss vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XSB3 b3 trim3 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 
 * estimated wire loads
 CW1 a0 vss 5f

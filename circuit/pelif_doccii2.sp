@@ -1,81 +1,122 @@
-* pelif_doccii2: DOCCII driving C2, with a Z- copy and a Z+ copy of gain 2 (DOCCII2)
+* pelif_doccii2: DOCCII driving the x part of C2, with a Z- copy and a Z+ copy of gain 4 (DOCCII2)
+* Typed out by circuit/pelif_conveyor.py from its device sizes; edit the script, not this file.
 .subckt pelif_doccii2 vdd vss ib y x xs zf zo
 
 * bias from the 10 uA input
-XMN0 ib ib vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u      ; long, DC only
-XMN1 mn1 ib vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMN1C vbp vbpc mn1 vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u    ; holds mn1 near the diode's voltage, so vbp copies 10 uA closely
-XMP0 vbp vbp vdd vdd sg13_hv_pmos w=30u l=4u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u   ; 10 uA p unit, 0.3 V overdrive
-XCD1 vdd vbp cap_cmim w=20u l=20u                                                      ; x swing couples into vbp through the big sources
+XMN0 ib ib vss vss sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; long, DC only
+XMN1 vbp ib vss vss sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMP0 p0 vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u pd=25.16u
+XMP0C vbp vbpc p0 p0 sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; diode through its cascode, so every p unit sees the same drain
+XCD1 vdd vbp cap_cmim w=20u l=20u    ; x swing couples into vbp through the big sources
 XCD2 ib vss cap_cmim w=20u l=20u
 
-* n cascode gate: copy-type diode under cascode-type diode
-XMP1 vbnc vbp vdd vdd sg13_hv_pmos w=30u l=4u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
-XMNC1 vbnc vbnc nc1 vss sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u  ; cascode density at half current
-XMNS1 nc1 nc1 vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u      ; sense density at half current
-XCD4 vbnc vss cap_cmim w=20u l=20u
+* n line made from the p line
+* Every n source copies vbn, which this link makes from vbp. An error of the
+* vbp copy then scales both lines together and leaves the standing currents
+* cancelled.
+XMPL pl vbp vdd vdd sg13_hv_pmos w=72u l=6u ng=6 as=22.08p ad=20.88p ps=99.68u pd=75.48u
+XMPLC vbn vbpc pl pl sg13_hv_pmos w=24u l=0.5u ng=3 as=7.36p ad=7.36p ps=33.84u pd=33.84u
+XMNLC vbn vbnc nl vss sg13_hv_nmos w=12u l=0.5u ng=3 as=3.68p ad=3.68p ps=17.84u pd=17.84u
+XMNL nl vbn vss vss sg13_hv_nmos w=24u l=16u ng=3 as=7.36p ad=7.36p ps=33.84u pd=33.84u
+XCD5 vbn vss cap_cmim w=20u l=20u
 
-* p cascode gate
-XMN2 vbpc ib vss vss sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMPS1 pc1 pc1 vdd vdd sg13_hv_pmos w=30u l=4u ng=3 as=7.2p ad=7.2p ps=41.4u pd=41.4u
-XMPC1 vbpc vbpc pc1 pc1 sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u   ; own well, no body effect
+* p cascode gate: sources held 0.75 V under vdd
+XRPC vdd rpc vss rppd w=0.5u l=35.5u b=3    ; 75 kOhm at 10 uA
+XMPCD vbpc vbpc rpc rpc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; cascode density
+XMNPC vbpc ib vss vss sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; from ib, so the bias has no zero-current state
 XCD3 vdd vbpc cap_cmim w=20u l=20u
 
+* n cascode gate: sources held 0.8 V over vss
+XMPNC vbnc vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u pd=25.16u
+XMNCD vbnc vbnc rnc vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; cascode density
+XRNC rnc vss vss rppd w=0.5u l=38u b=3    ; 80 kOhm at 10 uA
+XCD4 vbnc vss cap_cmim w=20u l=20u
+
+* buffer tail gate
+XMNT0 vbt ib vss vss sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPTD vbt vbt vdd vdd sg13_hv_pmos w=30u l=4u ng=3 as=9.2p ad=9.2p ps=41.84u pd=41.84u    ; low density, the tail needs headroom
+
 * buffer: p pair, y against xs
-XMPT tail vbp vdd vdd sg13_hv_pmos w=60u l=4u ng=6 as=14.4p ad=11.4p ps=82.9u pd=62.3u   ; 20 uA tail
-XMPA oa y tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u      ; 0.12 mS, inputs reach 1.8 V at slow
-XMPB vg xs tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-XMNA oa oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u         ; short for a mirror pole near 200 MHz
-XMNB vg oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
+XMPT tail vbt vdd vdd sg13_hv_pmos w=60u l=4u ng=6 as=18.4p ad=17.4p ps=83.68u pd=63.48u    ; 20 uA tail
+XMPA oa y tail tail sg13_hv_pmos w=40u l=1u ng=4 as=12.6p ad=11.6p ps=62.52u pd=42.32u    ; 0.12 mS, inputs reach 1.8 V at slow
+XMPB vg xs tail tail sg13_hv_pmos w=40u l=1u ng=4 as=12.6p ad=11.6p ps=62.52u pd=42.32u
+XMNA oa oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u    ; short for a mirror pole near 200 MHz
+XMNB vg oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Compensation sits between y and vg rather than at ground. It sets the same
 * loop bandwidth, but feeds y forward to the follower gate, so x tracks y in
 * phase far above the loop's own crossover.
-XCF y vg cap_cmim w=24u l=24u
+XCF y vg cap_cmim w=36u l=36u
 
-* x stage: p follower (well on x), its drain current sensed in mns
-XMPS xis vbp vdd vdd sg13_hv_pmos w=180u l=4u ng=18 as=37.2p ad=34.2p ps=207u pd=187u  ; 60 uA into x
-XMPSC x vbpc xis xis sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  ; keeps x off vbp
-XMF fd vg x x sg13_hv_pmos w=200u l=0.45u ng=8 as=45.5p ad=38p ps=254u pd=203u        ; 0.9 mS, x pole with 2.3 pF near 60 MHz
-XMNI fd ib vss vss sg13_hv_nmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u     ; takes 40 uA before sensing
-XMFC s vss fd x sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u      ; hides the follower drain from s
-XMNS s s vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u        ; 20 uA standing sense current
+* x stage: p follower, well on x, folded into the p sense diode
+XMPS xis vbp vdd vdd sg13_hv_pmos w=72u l=6u ng=6 as=22.08p ad=20.88p ps=99.68u pd=75.48u    ; 30 uA into x
+XMPSC x vbpc xis xis sg13_hv_pmos w=24u l=0.5u ng=3 as=7.36p ad=7.36p ps=33.84u pd=33.84u    ; keeps x off vbp
+XMF fd vg x x sg13_hv_pmos w=200u l=0.45u ng=8 as=60.5p ad=58p ps=254.84u pd=204.64u    ; 0.6 mS, x pole with 1.3 pF near 70 MHz
+XMNI fd vbn vss vss sg13_hv_nmos w=32u l=16u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u    ; 40 uA, leaves 10 uA standing in the sense diode
+XMFC s vbnc fd vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; fold, holds fd near 0.8 V
+XRD vdd rd vss rppd w=1u l=38u b=0
+XMPD sd s rd vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPDC s vbpc sd sd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; diode through its cascode, as its copies
 
-* zo: Z+ copy of gain 2, since half of C2 sits on n_in
-XMNO1 no1 s vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMNO1B no1 s vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMNO2 zo vbnc no1 vss sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XMPO1 po1 vbp vdd vdd sg13_hv_pmos w=120u l=4u ng=12 as=25.8p ad=22.8p ps=145u pd=125u  ; cancels the standing 40 uA
-XMPO2 zo vbpc po1 po1 sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* zo: Z+ copy of gain 4, since a quarter of C2 sits on x
+XRZO1 vdd rzo1 vss rppd w=1u l=38u b=0
+XMPZO1 pzo s rzo1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZO2 vdd rzo2 vss rppd w=1u l=38u b=0
+XMPZO2 pzo s rzo2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZO3 vdd rzo3 vss rppd w=1u l=38u b=0
+XMPZO3 pzo s rzo3 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZO4 vdd rzo4 vss rppd w=1u l=38u b=0
+XMPZO4 pzo s rzo4 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPZOC zo vbpc pzo pzo sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
+XMNZOC zo vbnc nzo vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
+XMNZO nzo vbn vss vss sg13_hv_nmos w=32u l=16u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u    ; cancels the standing 40 uA
 
-* zf: Z- copy through a p mirror
-XMNF1 nf1 s vss vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMNF2 pf vbnc nf1 vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-XMPF0 pf pf vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u         ; short, the zf lag sets damping
-XMPF1 pf1 pf vdd vdd sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.7u pd=10.7u
-XMPF2 zf vbpc pf1 pf1 sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
-XMNF3 nf3 ib vss vss sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u      ; cancels the standing 20 uA
-XMNF4 zf vbnc nf3 vss sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+* zf: Z- copy
+XRZFP vdd rzfp vss rppd w=1u l=38u b=0
+XMPZF pzf s rzfp vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPZFC gzf vbpc pzf pzf sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNZFDC gzf vbnc dzf vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNZFD dzf gzf rzfd vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZFD rzfd vss vss rppd w=1u l=57.4u b=0
+XRZFN rzfn vss vss rppd w=1u l=57.4u b=0
+XMNZF nzf gzf rzfn vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNZFC zf vbnc nzf vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPZFKC zf vbpc kzf kzf sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPZFK kzf vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u pd=25.16u    ; cancels the standing 10 uA
 
 * estimated wire loads
-CW1 vbp vss 5f
-CW1A mn1 vss 5f
-CW2 vbnc vss 5f
-CW3 vbpc vss 5f
-CW4 nc1 vss 5f
-CW5 pc1 vss 5f
-CW6 tail vss 5f
-CW7 oa vss 5f
-CW8 vg vss 5f
-CW9 xis vss 5f
-CW10 fd vss 5f
-CW11 s vss 5f
-CW12 no1 vss 5f
-CW13 po1 vss 5f
-CW14 nf1 vss 5f
-CW15 pf vss 5f
-CW16 pf1 vss 5f
-CW17 nf3 vss 5f
-CWX x vss 80f   ; wells of the follower and its cascode, estimated
+CW1 dzf vss 5f
+CW2 fd vss 5f
+CW3 gzf vss 5f
+CW4 kzf vss 5f
+CW5 nl vss 5f
+CW6 nzf vss 5f
+CW7 nzo vss 5f
+CW8 oa vss 5f
+CW9 p0 vss 5f
+CW10 pl vss 5f
+CW11 pzf vss 5f
+CW12 pzo vss 5f
+CW13 rd vss 5f
+CW14 rnc vss 5f
+CW15 rpc vss 5f
+CW16 rzfd vss 5f
+CW17 rzfn vss 5f
+CW18 rzfp vss 5f
+CW19 rzo1 vss 5f
+CW20 rzo2 vss 5f
+CW21 rzo3 vss 5f
+CW22 rzo4 vss 5f
+CW23 s vss 5f
+CW24 sd vss 5f
+CW25 tail vss 5f
+CW26 vbn vss 5f
+CW27 vbnc vss 5f
+CW28 vbp vss 5f
+CW29 vbpc vss 5f
+CW30 vbt vss 5f
+CW31 vg vss 5f
+CW32 xis vss 5f
+CWX x vss 80f    ; wells of the follower and its cascode, estimated
 
 .ends pelif_doccii2

@@ -11,8 +11,14 @@ x2 vdd vss ib2 in x2 x2 in hp pelif_doccii2
 
 * passives
 xrq vdd vss x1 x3 vag qsel ten pelif_rq
-xc1 n1 n1 vss trim3 trim2 trim1 trim0 pelif_cbank
+xc1 n1c n1c vss trim3 trim2 trim1 trim0 pelif_cbank
 xc2 in x2 vss trim3 trim2 trim1 trim0 pelif_cbank
+
+* The copies lag a few degrees at f0, more in the inductor path than in the
+* capacitor path, and the difference would take damping off n_in. A resistor
+* in series with C1 gives n1 a lead of w*Rl*C1, which grows with frequency as
+* the copies' lag does.
+xrl n1 n1c vss rppd w=2u l=11.27u b=0    ; 1.5 kOhm
 
 * test path
 xtp vdd vss vddd ibt ten zt in osc pelif_testpath
@@ -20,6 +26,7 @@ xtp vdd vss vddd ibt ten zt in osc pelif_testpath
 * estimated wire loads between blocks
 CW1 in vss 20f
 CW2 n1 vss 20f
+CW15 n1c vss 5f
 CW3 x1 vss 20f
 CW4 x2 vss 20f
 CW5 x3 vss 20f

@@ -1,17 +1,49 @@
 """Post scripts of the deck benches: they read what the deck wrote in SIGNOFF_DIR."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
+from .data import as_scalar
 
 RAMP_END = 10e-6
 
+# benches/thd.sp
+THD_FREQ = 200e3
+THD_START = 20e-6
+THD_STOP = 60e-6
+Q_SETTINGS = (1, 2)
+
+# benches/design/noise.sp
+NOISE_POINTS = (("200k", "200 kHz"), ("2mhz", "2 MHz"))
+NOISE_LISTED = 5
+
+# benches/design/fullscale.sp, whose runs must list the same amplitudes
+FULLSCALE_START = 10e-6
+FULLSCALE_STOP = 25e-6
+AMPLITUDES_UA = ("2.5", "5", "7.5", "10")
+FULLSCALE_THD_DB = -40.0
+SETTLED_SWING = 0.02
+
+PRINTED = re.compile(r"(\S.*?)\s+=\s+(\S+)")
+
 
 def post_thd(folder):
-    table = measure.read_table(folder / "thd.txt", required=("time", "lp"))
-    print(f"thd_db = {measure.thd_db(table['time'], table['lp'], 200e3):.4g}")
+    # Both settings are measured before anything is printed, so a bad file prints no figure.
+    thd = {}
+    for q in Q_SETTINGS:
+        table = read_record(folder / f"thd_q{q}.txt", ("lp",), THD_START, THD_STOP)
+        thd[q] = measure.thd_db(table["time"], table["lp"], THD_FREQ)
+
+    for q in Q_SETTINGS:
+        print(f"thd_db = {thd[q]:.4g}")
+    for q in Q_SETTINGS:
+        print(f"thd_q{q}_db = {thd[q]:.4g}")
 
 
 def post_power_up(folder):
@@ -25,7 +57,154 @@ def post_power_up(folder):
     print(f"settle_us = {max(times.values()) * 1e6:.4g}")
 
 
-POSTS = {"thd": post_thd, "power_up": post_power_up}
+def post_noise(folder):
+    listings = []
+    for tag, label in NOISE_POINTS:
+        total, parts = noise_contributors(read_printout(folder / f"noise_{tag}.txt"))
+        listings.append((label, total, parts[:NOISE_LISTED]))
+
+    for label, total, parts in listings:
+        print(f"LP output noise at {label}: {total * 1e12:.4g} pA/sqrt(Hz), largest contributors")
+        for device, density in parts:
+            share = 100.0 * (density / total) ** 2
+            print(f"  {device:<28} {density * 1e12:8.4g} pA/sqrt(Hz) {share:6.1f} % of the power")
+
+
+def post_fullscale(folder):
+    # The deck drives the input at the LP peak of its own sweep and writes that frequency.
+    freq = read_printout(folder / "fullscale_freq.txt").get("lp_peak_hz")
+    freq = as_scalar(freq, "lp_peak_hz", positive=True)
+    ac = measure.read_table(folder / "fullscale_ac.txt", required=("frequency", "lp_re", "lp_im", "bp_re", "bp_im"))
+    f = ac["frequency"]
+    peak = measure.bandpass_peak(f, ac["bp_re"] + 1j * ac["bp_im"])
+    lp_gain_db = measure.gain_db_at(f, ac["lp_re"] + 1j * ac["lp_im"], freq)
+
+    rows = []
+    for amplitude in AMPLITUDES_UA:
+        table = read_record(folder / f"fullscale_{amplitude}ua.txt", ("lp", "nin"), FULLSCALE_START, FULLSCALE_STOP)
+        t, lp, nin = table["time"], table["lp"], table["nin"]
+        check_settled(t, lp, freq)
+        rows.append((amplitude, measure.thd_db(t, lp, freq), lp.min(), lp.max(), nin.min(), nin.max()))
+    largest = full_scale([float(row[0]) for row in rows], [row[1] for row in rows], FULLSCALE_THD_DB)
+
+    print(f"bp_peak_hz = {peak.f0:.5g}")
+    print(f"q = {peak.q:.4g}")
+    print(f"lp_gain_db = {lp_gain_db:.4g}")
+    print(f"LP THD at {freq / 1e6:.4g} MHz")
+    print("  input (uA peak)  THD (dB)  LP min (uA)  LP max (uA)  n_in min (V)  n_in max (V)")
+    for amplitude, thd, lp_min, lp_max, nin_min, nin_max in rows:
+        print(f"  {amplitude:>15}  {thd:8.4g}  {lp_min * 1e6:11.4g}  {lp_max * 1e6:11.4g}  {nin_min:12.4g}  {nin_max:12.4g}")
+    for amplitude, thd, *_ in rows:
+        print(f"thd_{amplitude.replace('.', 'p')}ua_db = {thd:.4g}")
+    if largest is None:
+        raise measure.MeasurementError(
+            f"LP THD exceeds {FULLSCALE_THD_DB:g} dB already at {AMPLITUDES_UA[0]} uA, the smallest input")
+    print(f"full_scale_ua = {largest:g}")
+
+
+# Helpers
+
+def read_record(path, names, start, stop):
+    """A transient table that must span exactly the deck's window from start to stop."""
+    table = measure.read_table(path, required=("time", *names))
+    t = table["time"]
+    slack = 1e-3 * (stop - start)
+    if abs(t[0] - start) > slack or abs(t[-1] - stop) > slack:
+        raise measure.MeasurementError(
+            f"{path}: record from {t[0] * 1e6:.4g} to {t[-1] * 1e6:.4g} us, "
+            f"the deck records {start * 1e6:g} to {stop * 1e6:g} us")
+    return table
+
+
+def check_settled(t, x, f):
+    # The swing of the first and the second half must agree, or the FFT
+    # would see the filter still settling.
+    period = 1.0 / f
+    middle = t[0] + 0.5 * (t[-1] - t[0])
+    halves = [(t >= t[0] + period) & (t <= middle), (t > middle) & (t <= t[-1])]
+    swings = [np.ptp(x[half]) for half in halves if np.count_nonzero(half) > 1]
+    if len(swings) != 2 or min(swings) <= 0.0:
+        raise measure.MeasurementError("no swing to compare between the halves of the record")
+    if abs(swings[1] - swings[0]) > SETTLED_SWING * max(swings):
+        raise measure.MeasurementError(
+            f"swing {swings[0]:.4g} in the first half and {swings[1]:.4g} in the second: not settled")
+
+
+def full_scale(amplitudes, thds, limit):
+    """Largest amplitude up to which every THD is at or below limit, or None."""
+    largest = None
+    for amplitude, thd in sorted(zip(amplitudes, thds)):
+        if not thd <= limit:
+            break
+        largest = amplitude
+    return largest
+
+
+def read_printout(path):
+    """name = value lines, as ngspice's print writes them; names may hold spaces."""
+    try:
+        lines = path.read_text(encoding="ascii").splitlines()
+    except FileNotFoundError as error:
+        raise measure.MeasurementError(f"{path}: no such file") from error
+    except (OSError, UnicodeDecodeError) as error:
+        raise measure.MeasurementError(f"{path}: cannot read ({error})") from error
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = PRINTED.fullmatch(line.strip())
+        if not match:
+            raise measure.MeasurementError(f"{path}, line {number}: not a name = value line")
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise measure.MeasurementError(f"{path}, line {number}: {field!r} is not a number") from None
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{path}, line {number}: {name} is not finite")
+        values[name] = value
+    if not values:
+        raise measure.MeasurementError(f"{path}: empty")
+    return values
+
+
+def noise_contributors(values):
+    """Output noise density and each device's share, largest first, from one point of .noise.
+
+    ngspice prints a total per device (onoise_DEVICE) and each of its sources
+    under the same name with a suffix. A name that extends another by _ is
+    such a source and is left out, and the device totals must add up, in
+    power, to onoise_spectrum.
+    """
+    if "onoise_spectrum" not in values:
+        raise measure.MeasurementError("no onoise_spectrum in the printout")
+    total = values["onoise_spectrum"]
+    names = [name[len("onoise_"):] for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    devices = [name for name in names
+               if not any(name[:index] in known for index, char in enumerate(name) if char == "_")]
+    if not devices:
+        raise measure.MeasurementError("no device contributions in the printout (pts_per_summary)")
+
+    densities = {device: values["onoise_" + device] for device in devices}
+    summed = math.sqrt(sum(density ** 2 for density in densities.values()))
+    if total <= 0.0 or abs(summed - total) > 0.01 * total:
+        raise measure.MeasurementError(
+            f"device contributions add up to {summed:.4g}, the total is {total:.4g}")
+    parts = sorted(((device_name(device), density) for device, density in densities.items()),
+                   key=lambda part: -part[1])
+    return total, parts
+
+
+def device_name(name):
+    # A compiled model's instance is n.<path>.<element>; the path names the device.
+    if name.startswith("n.") and name.count(".") >= 2:
+        return name[2:].rsplit(".", 1)[0]
+    return name
+
+
+POSTS = {"thd": post_thd, "power_up": post_power_up, "noise": post_noise, "fullscale": post_fullscale}
 
 
 def main(argv):

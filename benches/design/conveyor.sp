@@ -38,6 +38,10 @@ vl1 x1 l1 0
 vl2 x2 l2 0
 xrq vdd 0 l1 l3 vag qsel ten pelif_rq
 xc2 mid l2 0 trim3 trim2 trim1 trim0 pelif_cbank
+* the C1 lead: series rppd and the C1 bank, driven alone
+vlead tl 0 dc {vdd/2} ac 0
+xrlp tl tl2 0 rppd w=2u l=11.27u b=0
+xc1p tl2 tl2 0 trim3 trim2 trim1 trim0 pelif_cbank
 cw3 x3 0 20f
 cw1 x1 0 20f
 cw2 x2 0 20f
@@ -58,6 +62,7 @@ foreach q 0 1
     alter vy3 ac = 1
     alter vy1 ac = 1
     alter vy2 ac = 1
+    alter vlead ac = 1
     ac lin 1 2e6 2e6
     * phase in degrees of each z current against the ideal, which is v(y) times the load admittance
     let y3load = i(vl3)/v(x3)
@@ -69,20 +74,21 @@ foreach q 0 1
     let ph_zf1 = 180/pi*cph(-i(vzf1)/y1load)
     let ph_zo1 = 180/pi*cph(i(vzo1)/y1load)
     let ph_zf2 = 180/pi*cph(-i(vzf2)/y2load)
-    let ph_zo2 = 180/pi*cph(i(vzo2)/(2*y2load))
+    let ph_zo2 = 180/pi*cph(i(vzo2)/(4*y2load))
     let g_zc3 = mag(i(vzc3)/y3load)
     let g_zf1 = mag(i(vzf1)/y1load)
     let g_zf2 = mag(i(vzf2)/y2load)
-    let g_zo2 = mag(i(vzo2)/(2*y2load))
+    let g_zo2 = mag(i(vzo2)/(4*y2load))
     let ph_x3 = 180/pi*cph(v(x3))
     let ph_x1 = 180/pi*cph(v(x1))
     let ph_x2 = 180/pi*cph(v(x2))
-    let inductor = ph_zc3 + ph_zf1
+    let lead = 90 + 180/pi*cph(v(tl)/(-i(vlead)))
+    let inductor = ph_zc3 + ph_zf1 + lead
     let capacitor = ph_zf2
     let net = inductor - capacitor
     echo "q$q code$code: phase_deg zc3 $&ph_zc3 bp3 $&ph_bp3 y3 $&ph_y3 zf1 $&ph_zf1 zo1 $&ph_zo1 zf2 $&ph_zf2 zo2 $&ph_zo2"
     echo "q$q code$code: gain zc3 $&g_zc3 zf1 $&g_zf1 zf2 $&g_zf2 zo2 $&g_zo2 x_phase_deg x3 $&ph_x3 x1 $&ph_x1 x2 $&ph_x2"
-    echo "q$q code$code: inductor_path_deg $&inductor capacitor_path_deg $&capacitor net_deg $&net"
+    echo "q$q code$code: lead_deg $&lead inductor_path_deg $&inductor capacitor_path_deg $&capacitor net_deg $&net"
     echo "net_phase_deg = $&net"
   end
 end

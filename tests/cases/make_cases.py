@@ -59,3 +59,41 @@ write_text("inf_value.dat", "\n".join([header] + good[:3] + [good[3].split()[0] 
 write_text("overflow.dat", "\n".join([header] + good[:3] + [good[3].split()[0] + "  1.0e+999  0.0"] + good[4:]) + "\n")
 write_text("duplicate_names.dat", "\n".join([" frequency  bp_re  bp_im  bp_re"] + [row + row.split()[1] for row in good]) + "\n")
 write_text("triple_name.dat", "\n".join([" frequency  bp  bp  bp"] + [row + row.split()[1] for row in good]) + "\n")
+
+# LP records of benches/thd.sp, 20 to 60 us at 200 kHz, with uneven steps
+# of up to 0.1 us. Q = 1 has 1% second harmonic (-40 dB), Q = 2 has 0.4%
+# second and 0.3% third (-46.02 dB).
+rng = np.random.default_rng(11)
+steps = rng.uniform(0.3, 1.0, 700) * 0.1e-6
+t = 20.0e-6 + np.concatenate([[0.0], np.cumsum(steps)])
+t = np.append(t[t < 60.0e-6], 60.0e-6)
+w = 2.0 * np.pi * 200.0e3 * t
+q1 = -0.5e-6 + 10.0e-6 * (np.sin(w + 0.3) + 0.01 * np.sin(2.0 * w + 1.4))
+q2 = -0.5e-6 + 10.0e-6 * (np.sin(w + 0.3) + 0.004 * np.sin(2.0 * w + 1.4) + 0.003 * np.sin(3.0 * w + 2.1))
+write("thd_q1.dat", ["time", "lp"], np.column_stack([t, q1]))
+write("thd_q2.dat", ["time", "lp"], np.column_stack([t, q2]))
+
+# the Q = 2 record of a run that stopped at 45 us, and one cut inside a line
+early = t <= 45.0e-6
+write("thd_ends_early.dat", ["time", "lp"], np.column_stack([t[early], q2[early]]))
+record = (HERE / "thd_q2.dat").read_text().splitlines()
+write_text("thd_truncated.dat", "\n".join(record[:40] + [record[40][:14]]))
+
+# One point of .noise with pts_per_summary, as ngspice's print writes it.
+# The device totals add up to 3.7417e-12 (9 + 4 + 1, squared, in 1e-24).
+noise_lines = [
+    ("frequency", 2.0e5),
+    ("inoise_spectrum", 3.7e-12),
+    ("onoise_n.xf.x2.xmpl.nsg13_hv_pmos", 3.0e-12),
+    ("onoise_n.xf.x2.xmpl.nsg13_hv_pmos_flicker", 1.0e-12),
+    ("onoise_n.xf.x2.xmpl.nsg13_hv_pmos_idid", 2.8284271e-12),
+    ("onoise_n.xf.xrq.xr1_fixed.nr1", 2.0e-12),
+    ("onoise_n.xf.xrq.xr1_fixed.nr1_body thermal noise", 2.0e-12),
+    ("onoise_n.xf.xrq.xr1_fixed.nr1_end 1 parasitic shot noise", 0.0),
+    ("onoise_rbp", 1.0e-12),
+    ("onoise_rbp_thermal", 1.0e-12),
+    ("onoise_spectrum", 3.7416574e-12),
+]
+write_text("noise_point.dat", "".join(f"{name} = {value:.10e}\n" for name, value in noise_lines))
+write_text("noise_unbalanced.dat", "".join(
+    f"{name} = {value * (2.0 if name == 'onoise_spectrum' else 1.0):.10e}\n" for name, value in noise_lines))
