@@ -87,3 +87,60 @@ filter at the slow corner the injected current then carried several uA of DC.
 A follower from a replica bias now holds that gate just below turn-on, a
 second one does the same for the lower limit's mirror, and the limits hold
 +-5.3 uA at 2 MHz at every corner on the block bench.
+
+LP offset sigma of 1.09 uA
+--------------------------
+
+The first conveyors sensed the follower current in an n diode of 10/1 um and
+copied it with devices of the same size at 20 uA. At that density each device
+held about 2% of current mismatch, and the 40-sample sigma of the LP offset
+was 1.09 uA. The n diode could not be degenerated, because its gate would then
+rise above the drain of the follower's p cascode. We folded the sense to the p
+side: the follower now drains into a node held near 0.8 V by an n cascode, and
+the standing 20 uA flows up into a p diode with 12.5 kOhm of rppd degeneration.
+Every Z+ output is a p copy of that diode, every Z- output adds an n mirror
+with 15 kOhm of degeneration, and each diode sees its drain through a cascode
+so that it sits at the same drain voltage as its copies. Each conveyor also
+makes its n line from its own p line, so an error in the copy that makes vbp
+scales every standing current together and cancels. The sigma fell to 300 nA
+in the signoff run of the filter, and the nominal LP offset to within 60 nA at
+every corner.
+
+Inductor path lagging after the fold
+------------------------------------
+
+The degenerated copies lag more than the old ones (about 2.5 degrees at the
+DOCCIII's sense node and 1.5 degrees in each n mirror at 2 MHz), and the
+inductor path passes two conveyors against one in the capacitor path. Q at
+setting 2 came out at 2.57 and the BP gain at +1.8 dB. A capacitor that lagged
+DOCCII2's Z- mirror restored the balance but lifted HP above the band, so it
+was dropped, as was the old lag capacitor in DOCCII1. A 1.5 kOhm rppd in series
+with C1 now gives n1 a lead of w*Rl*C1, which grows with frequency as the
+copies' lag does.
+
+HP peaking of 6.7 dB at 42 MHz
+------------------------------
+
+With C2 in two equal halves, n_in's admittance is s(Ca + a*Cb), where a is
+DOCCII2's Z- transfer. At 40 MHz a lagged 107 degrees after the fold against
+76 before, so the admittance nearly vanished and HP peaked by 6.7 dB. DOCCII2's
+copies cannot be both that fast and precise enough for the LP offset at
+20 uA. C2 is now split 3:1 in every part of the bank, three quarters on n_in
+and one quarter on x2, and DOCCII2's HP copy has a gain of 4, which is exact at
+every code. The admittance then never falls below half of sC2, and the Z- loop
+stays 8 dB below unity above the band. DOCCII2 runs its copies at 10 uA, since
+x2 now carries a quarter of the C2 current. Its lighter load made x2 peak to
+1.14 of y2 near 25 MHz, and a larger feed-forward capacitor (36 um) holds that
+to 1.06. The fixed part of the x2 quarter is 59 fF smaller than a quarter, to
+take the x2 node capacitance, which the gain-4 copy multiplies.
+
+HP high by 0.7 dB above the band
+--------------------------------
+
+The DOCCIII's y copy returns the R2 conductance with about 5 degrees of lag
+at 2 MHz. A lagging conductance G acts as a negative capacitance of about G*tau
+on n_in, which shrank C2 above the band by 0.37 pF at Q = 1 and half that at
+Q = 2, and HP read 0.74 dB and 0.35 dB high at 4 f0. Because the error scales
+with the current in that copy, the fix sits in the copy itself: a 0.6 pF MIM
+across the degeneration resistor of the y mirror's output device gives it a
+lead that grows with frequency, and leaves its DC matching untouched.

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work began, and a second set of cases was
 raised later against the same plan. Each finding is kept here with the fix that
 the design carries and the bench or run that covers it. Where the design moved
-away from the plan, the reason is given in the fix. That revised plan has not
-yet had a review of its own, and stands on the list of open items.
+away from the plan, the reason is given in the fix. The design that came out
+of the first two sets was reviewed again (third set). The third revision, which
+answers that set, has not had a review of its own and stands on the list of
+open items.
 
 Findings on the plan
 --------------------
@@ -41,10 +43,11 @@ Findings on the plan
    * - Offset against the phase of the sense node: devices large enough for
        0.3% per copy slow the copies by 5 to 8 degrees.
      - serious
-     - Not met yet. The first cut uses 10/1 um copies, fast enough for the
-       phase budget, and the 40-sample sigma of the LP offset is 1.09 uA. The
-       row is in the pending list.
-     - row lp_offset (40 samples)
+     - The sense is folded to the p side, where the copies get rppd
+       degeneration and about 0.4% each. They lag 3 to 5 degrees at 2 MHz,
+       and the phase balance is restored by a lead resistor in series with
+       C1 and a lead capacitor on the DOCCIII's y copy (see the third set).
+     - row lp_offset (40 samples), conveyor design bench
    * - Trim range short at the slow corner: the plan's bank ends at 0.80 of
        the nominal capacitance.
      - serious
@@ -108,3 +111,39 @@ Second set of cases
        beyond the limit. The model is not built yet, and its f0_error_pct
        must be absolute as well (recorded with the model's pending row).
      - tests of freq_error_pct; row osc_freq
+
+Third set of cases
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The copy of ib that makes vbp ran at 0.29 V of drain voltage at slow
+       against its diode's 0.95 V. Its error reaches LP as 20, 20 and 60 times
+       each conveyor's vbp error (in uA), and its mismatch alone gives about
+       0.5 uA of sigma.
+     - serious
+     - Each conveyor now makes its n line from its own p line through a
+       cascoded link, and every diode sees its drain through a cascode, so a
+       vbp error scales all standing currents together and cancels. The DC
+       devices are long units (24/6 um p, 8/16 um n). The nominal LP offset is
+       -14 nA at typical, +5 nA at slow and -56 nA at fast (operating point).
+     - row lp_offset (40 samples); project row lp_offset_nominal at every
+       corner; recorded noise run (runs/noise_tt.txt)
+   * - A 10 uA input near f0 at Q = 2 overloads DOCCII1 and n_in.
+     - moderate
+     - Not a design change. The THD bench judges both Q settings, and the
+       full-scale input at Q = 2 near f0 is recorded at slow.
+     - thd bench (rows thd_lp, thd_lp_tight), runs/fullscale_slow.txt
+   * - The BP gain at Q = 2 rests on the drawn x3 capacitance.
+     - moderate
+     - The DOCCIII is drawn, and every filter bench simulates its extracted
+       netlist. Its x node holds 19 fF of wiring. The follower's well is not
+       in the extraction, which stands on the list of open items.
+     - rows bp_gain and q2 on the extracted DOCCIII; row docciii_bp_gain of
+       the drawn block

@@ -13,12 +13,12 @@ the frequency as one count. Everything analog runs on sg13_hv devices from
 3.0 to 3.6 V.
 
 ```
- in ──► n_in ─┬─ y DOCCIII x ── R2 ── vag      zc ──► n1 (C1 to vss)
+ in ──► n_in ─┬─ y DOCCIII x ── R2 ── vag      zc ──► n1 (1.5 kOhm lead, then C1 to vss)
               │                                bp ──► BP out
               │                                y  ◄── draws IBP from n_in
               │                                zt ──► test path ──► n_in (ten high)
-              ├─ half of C2 to vss
-              └─ y DOCCII2 x ── other half of C2   zf ◄── draws IHP/2    zo ──► HP out (gain 2)
+              ├─ three quarters of C2 to vss
+              └─ y DOCCII2 x ── one quarter of C2  zf ◄── draws IHP/4    zo ──► HP out (gain 4)
        n1 ───── y DOCCII1 x ── R1 ── vag           zf ◄── draws ILP      zo ──► LP out
 ```
 
@@ -74,7 +74,8 @@ Python tests and `signoff run` on every configuration in `signoff/`.
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one hand-written SPICE subcircuit per block, and the top level pelif_filter |
+| circuit/ | one SPICE subcircuit per block and the top level pelif_filter; the three conveyors are typed out by circuit/pelif_conveyor.py and the test path by circuit/pelif_testpath.py, the rest is hand-written |
+| layout/ | the KLayout script that draws the DOCCIII, and our own LU.b and wide-metal spacing checks |
 | benches/ | ngspice decks of the locked rows; benches/design holds the design benches |
 | pelif/ | the measurement code and the command benches (trim search, AC, test mode) |
 | tests/ | pytest tests of the measurement code; tests/cases holds their inputs, tests/faults the planted faults |
@@ -86,12 +87,15 @@ Python tests and `signoff run` on every configuration in `signoff/`.
 
 | Target | What it runs |
 |---|---|
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ |
+| `make test` | pytest, our own layout rules on the drawn DOCCIII, then `signoff run` on every configuration in signoff/ |
+| `make core` | the DOCCIII layout, its configuration (DRC, LVS, extraction, its own row) and our own layout rules |
 | `make typ` | ac, thd and offset at the typical corner |
 | `make corners` | every row at every corner, with the 40-sample mismatch run |
 | `make testmode` | the test-mode oscillation at the typical corner |
-| `make conveyor`, `make vag`, `make rq`, `make testpath` | design benches, recorded in runs/ |
+| `make conveyor`, `make vag`, `make rq`, `make testpath`, `make noise`, `make fullscale` | design benches, recorded in runs/ |
 
-The drawn DOCCIII core, the Verilog-A model and the counter with its
-OpenROAD flow are not built yet (`make core`, `make model` and the counter
-part of `make testmode` do not exist), and stand in `signoff/pending`.
+The Verilog-A model and the counter with its OpenROAD flow are not built yet
+(`make model` and the counter part of `make testmode` do not exist), and stand
+in `signoff/pending`. The layout script and our own rule checks run with the
+Python that carries the klayout module (`PYTHON_EXE`, or the venv that
+`.ci/run` makes).
