@@ -142,8 +142,10 @@ Third set of cases
      - thd bench (rows thd_lp, thd_lp_tight), runs/fullscale_slow.txt
    * - The BP gain at Q = 2 rests on the drawn x3 capacitance.
      - moderate
-     - The DOCCIII is drawn, and every filter bench simulates its extracted
-       netlist. Its x node holds 19 fF of wiring. The follower's well is not
-       in the extraction, which stands on the list of open items.
-     - rows bp_gain and q2 on the extracted DOCCIII; row docciii_bp_gain of
-       the drawn block
+     - The DOCCIII is drawn, and its own row passes on the extracted block.
+       Its x node holds 19 fF of wiring, but the follower's well is not in
+       the extraction. In the filter the first-cut layout misses bp_gain, q2,
+       function and osc_freq, so the filter is still judged with the
+       schematic. Both stand on the list of open items.
+     - row docciii_bp_gain of the drawn block; rows bp_gain and q2 on the
+       extracted DOCCIII once the layout is tightened
