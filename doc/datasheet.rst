@@ -21,8 +21,8 @@ Current Conveyors and All-Grounded Passive Components" (section 2). The DOCCIII
 copies the voltage of n_in onto R2 and returns the same current into n_in from
 its Y mirror, so n_in sees R2. Its Z+ copy charges C1, DOCCII1 copies the
 voltage of C1 onto R1, and its Z- copy draws ILP = IBP/(sR1C1) from n_in, so
-n_in also sees an inductor of R1·R2·C1. DOCCII2 copies n_in onto its half of
-C2 and returns that current too. n_in is therefore a parallel resonator, and
+n_in also sees an inductor of R1·R2·C1. DOCCII2 copies n_in onto its quarter
+of C2 and returns that current too. n_in is therefore a parallel resonator, and
 with V its voltage against vag::
 
     ILP/Iin = 1/(s²R1R2C1C2 + sR1C1 + 1)
@@ -33,13 +33,24 @@ R1 = R2 = 20 kOhm and C1 = C2 = 4.0 pF give f0 = 1.99 MHz at Q = 1. With qsel
 high, R1 becomes 10 kOhm and R2 40 kOhm, which keeps R1·R2 and so f0.
 
 Each conveyor is a p-input buffer that drives x through a p follower whose
-well sits on x. The follower's drain current is sensed through a cascode in a
-diode, and cascoded copies of that diode current, with their standing current
-cancelled, give the Z outputs. The buffer is compensated from y to the follower
+well sits on x. The follower drains into a node held near 0.8 V by an n
+cascode, and the rest of a fixed sink current flows up through that cascode
+into a degenerated p diode. Degenerated p copies of that diode give the Z+
+outputs, an n mirror after a p copy gives each Z- output, and long DC devices
+cancel the standing current. Each conveyor makes its n bias line from its own
+p line, so an error in the p line scales every standing current together and
+does not reach the outputs. The buffer is compensated from y to the follower
 gate rather than to ground, so x follows y in phase far above the loop's
-crossover. C2 is built as two matched halves: one sits on n_in, the other on
-x of DOCCII2, whose HP copy therefore has a gain of 2. This keeps the loop that
-DOCCII2's Z- copy closes through n_in below unity gain above the band.
+crossover.
+
+C2 is split 3:1 in every part of the bank: three quarters sit on n_in and one
+quarter on x of DOCCII2, whose HP copy therefore has a gain of 4 at every trim
+code. This keeps the loop that DOCCII2's Z- copy closes through n_in well below
+unity gain above the band. The copies lag a few degrees at 2 MHz, more in the
+inductor path than in the capacitor path. A 1.5 kOhm resistor in series with
+C1 gives the inductor path a matching lead, and a 0.6 pF capacitor across the
+degeneration of the DOCCIII's y copy keeps the R2 conductance that it returns
+from acting as a negative capacitance on n_in.
 
 Pins
 ----
@@ -247,7 +258,7 @@ Trim
 
 The trim code is picked at 27 C and 3.3 V with the corner's process, as a
 tester would, and is then held over supply and temperature. Each code step
-adds 0.14 pF to C1 and to C2 (3.3% of the whole capacitor). In the run above
+adds 0.14 pF to C1 and to C2, split 3:1 like the bank, (3.3% of the whole capacitor). In the run above
 typical picks code 6, slow code 1 and fast code 12, which leaves a few codes
 of range at each end. A code of 0 or 15 means the part is out of range.
 
