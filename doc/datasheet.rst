@@ -102,8 +102,10 @@ Pins
 Key figures
 -----------
 
-Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean clone of commit
-64066e3 on 2026-12-24, on the schematics. Where names the corner of the worst value.
+Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean
+clone of commit b6646b8 on 2026-12-24, on the schematics. The DOCCIII's
+schematic has carried no estimated wire loads since the block was drawn.
+Where names the corner of the worst value.
 
 .. list-table::
    :header-rows: 1
@@ -116,73 +118,73 @@ Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean c
      - Status
    * - LP, BP and HP against the ideal biquad of the measured f0 and Q, typical
      - at most 0.5
-     - 0.19688
+     - 0.071077
      - dB
      - tt
      - met on the schematic
    * - LP, BP and HP against the ideal biquad of the measured f0 and Q
      - at most 1
-     - 0.31437
+     - 0.42285
      - dB
      - fast
      - met on the schematic
    * - Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held
      - at least 1920000, at most 2080000
-     - 1.9699e+06
+     - 2.0242e+06
      - Hz
      - tt
      - met on the schematic
    * - Q at setting 2
      - at least 1.7, at most 2.3
-     - 2.1404
+     - 2.1736
      -  
      - fast
      - met on the schematic
    * - Band-pass gain at f0
      - at least -0.5, at most 0.5
-     - 0.36137
+     - 0.37701
      - dB
      - fast
      - met on the schematic
    * - Low-pass output offset current, no offset trim, mismatch sigma
      - at most 500
-     - 1086
+     - 299.93
      - nA
      - tt, sigma of 40 samples
-     - missed on the schematic
+     - met on the schematic
    * - THD at the low-pass output, 10 uA peak at 200 kHz
      - at most -40
-     - -52.78
+     - -55.68
      - dB
      - fast
      - met on the schematic
    * - Test-mode frequency against the same corner's AC f0
      - at most 5
-     - 1.5359
+     - 2.871
      - %
      - fast
      - met on the schematic
    * - Test-mode oscillation at 90% amplitude after enable
      - at most 50
-     - 1.0057
+     - 0.17544
      - us
-     - fast
+     - tt
      - met on the schematic
    * - Supply current at Q = 1 with the test path off
      - at most 900
-     - 679.51
+     - 782.95
      - uA
      - tt
      - met on the schematic
    * - Phase margin of every feedback amplifier with its real load
      - at least 45
-     - 59.379
+     - 74.11
      - deg
      - fast
      - met on the schematic
    * - Settling of the operating point after a supply ramp
      - at most 20
-     - 1.237
+     - 0.745
      - us
      - slow
      - met on the schematic
@@ -224,13 +226,13 @@ Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean c
      - not measured
    * - Q at setting 2 within 10%
      - at least 1.8, at most 2.2
-     - 2.1404
+     - 2.1736
      -  
      - fast
      - met on the schematic (stretch)
    * - THD at the low-pass output, stretch
      - at most -46
-     - -52.78
+     - -55.68
      - dB
      - fast
      - met on the schematic (stretch)
@@ -242,10 +244,41 @@ Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean c
      - not measured (stretch)
    * - Phase margin of the loop that DOCCII2's Z- copy closes through its own y input
      - at least 45
-     - 65.399
+     - 180
      - deg
+     - tt
+     - met on the schematic
+   * - Low-pass output offset current without mismatch, at every corner
+     - at least -500, at most 500
+     - -51.916
+     - nA
      - fast
      - met on the schematic
+
+The drawn DOCCIII on its own (``signoff run signoff/pelif_docciii.toml`` in
+the same CI run, extracted netlist, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Status
+   * - DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm
+     - at least -0.5, at most 0.5
+     - 0.069947
+     - dB
+     - fast
+     - met
+   * - Area of the drawn DOCCIII core
+     - no limit
+     - 51959
+     - um2
+     - the bounding box of pelif_docciii
+     - measured (stretch)
 
 Response at the typical corner, trimmed, Q = 1 and Q = 2 (ac bench of the
 same run; plots made by ``python3 -m pelif.plots``):
@@ -258,9 +291,11 @@ Trim
 
 The trim code is picked at 27 C and 3.3 V with the corner's process, as a
 tester would, and is then held over supply and temperature. Each code step
-adds 0.14 pF to C1 and to C2, split 3:1 like the bank, (3.3% of the whole capacitor). In the run above
-typical picks code 6, slow code 1 and fast code 12, which leaves a few codes
-of range at each end. A code of 0 or 15 means the part is out of range.
+adds 0.14 pF to C1 and to C2, split 3:1 like the bank (3.3% of the whole
+capacitor). In the run above typical picks code 5, slow code 0 and fast code
+12. A code of 0 or 15 means the part is at the end of its range, so the slow
+corner has no margin left below; the bank's fixed part is on the list of open
+items.
 
 Test mode
 ---------
@@ -269,13 +304,29 @@ With ten high, the test path feeds 1.2 times the DOCCIII's test copy of IBP
 back into n_in, limited to about +-5 uA, and ten also forces Q = 1. The damping
 term becomes negative, so the filter oscillates at its own f0, and a current
 comparator with a little hysteresis squares the oscillation into osc. The
-enable edge itself kicks n_in, so the oscillation reaches its final amplitude
-within about a microsecond. Growth from a small start was not simulated,
-because a run with ten high from the first step already sat on the final
-oscillation. From the test path's measured gain of 1.19 it should grow at
-about 0.1 w0 (1.2 per us) and settle well inside the 50 us allowed.
+enable edge itself kicks n_in, so the oscillation reaches 90% of its final
+amplitude within 0.2 us in the run above. Growth from a small start was not
+simulated. From the test path's gain of 1.2 it should grow at about 0.1 w0
+(1.2 per us) and settle well inside the 50 us allowed.
 
 .. image:: testmode_tt.png
+
+Linearity and noise
+-------------------
+
+At 200 kHz the LP THD is judged at both Q settings (rows above). Near f0 at
+Q = 2 the LP output peaks at about twice the input, and DOCCII1 then runs out
+of its 20 uA of standing current. At slow, with the input at the LP peak
+(1.5 MHz at code 7), the LP THD is -60.9 dB at 2.5 uA, -54.9 dB at 5 uA,
+-46.6 dB at 7.5 uA and -15.2 dB at 10 uA peak, so the full-scale input there
+is 7.5 uA (runs/fullscale_slow.txt, make fullscale, schematics, commit
+93defdc, whose circuits equal those above).
+
+The LP output current noise at typical is 6.4 pA/sqrt(Hz) at 200 kHz and
+18.7 pA/sqrt(Hz) at 2 MHz, 30 nA rms from 10 kHz to 10 MHz, from a .noise run
+in which the load's own noise is left out (runs/noise_tt.txt, make noise,
+schematics, commit 93defdc). ngspice's devices are silent in a transient, so
+no transient figure here contains noise.
 
 Testbench conditions
 --------------------
@@ -291,10 +342,9 @@ mismatch samples at typical.
 Open items
 ----------
 
-The LP offset misses its limit (1.09 uA sigma against 500 nA). Without
-mismatch the LP output also carries a systematic -0.4 uA at typical, -2.9 uA
-at slow and +0.6 uA at fast (final value of the power_up bench in the signoff
-run of commit 513a236, whose circuits equal those above);
-no row limits it, and it is not yet explained. The
-drawn DOCCIII, the Verilog-A model and the counter with its flow are not built
-yet. The list that CI prints, signoff/pending, gives each with its reason.
+The drawn DOCCIII passes its own row, but with its extracted netlist in the
+whole filter the first-cut layout misses the BP gain, Q at setting 2, the
+response rows and the test-mode frequency at fast, so the filter is still
+judged with the DOCCIII's schematic. The Verilog-A model and the counter with
+its flow are not built yet. The list that CI prints, signoff/pending, gives
+each open item with its reason.

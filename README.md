@@ -32,32 +32,42 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit 64066e3 on 2026-12-24, on the schematics (junction areas and estimated wire loads, no layout yet). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives); Where names the corner of the worst value. The verdict of that run is SIGNOFF OPEN: every row not met stands in `signoff/pending`.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit b6646b8 on 2026-12-24. The filter is simulated from the schematics (junction areas and estimated wire loads on every block but the DOCCIII, whose schematic has carried none since it was drawn). The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The verdict of that run is SIGNOFF OPEN: every item not met stands in `signoff/pending`. The last row is the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LP, BP and HP against the ideal biquad of the measured f0 and Q, typical | at most 0.5 | 0.19688 | dB | tt | 0.19688 | 0.19688 | met on the schematic |
-| LP, BP and HP against the ideal biquad of the measured f0 and Q | at most 1 | 0.31437 | dB | fast | 0.12101 | 0.31437 | met on the schematic |
-| Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held | at least 1920000, at most 2080000 | 1.9699e+06 | Hz | tt | 1.9699e+06 | 1.9939e+06 | met on the schematic |
-| Q at setting 2 | at least 1.7, at most 2.3 | 2.1404 |  | fast | 2.0179 | 2.1404 | met on the schematic |
-| Band-pass gain at f0 | at least -0.5, at most 0.5 | 0.36137 | dB | fast | -0.19894 | 0.36137 | met on the schematic |
-| Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 1086 | nA | tt, sigma of 40 samples | 1086 | 1086 | missed on the schematic |
-| THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -52.78 | dB | fast | -57.37 | -52.78 | met on the schematic |
-| Test-mode frequency against the same corner's AC f0 | at most 5 | 1.5359 | % | fast | 0.72979 | 1.5359 | met on the schematic |
-| Test-mode oscillation at 90% amplitude after enable | at most 50 | 1.0057 | us | fast | 0 | 1.0057 | met on the schematic |
-| Supply current at Q = 1 with the test path off | at most 900 | 679.51 | uA | tt | 679.51 | 679.51 | met on the schematic |
-| Phase margin of every feedback amplifier with its real load | at least 45 | 59.379 | deg | fast | 59.379 | 91.782 | met on the schematic |
-| Settling of the operating point after a supply ramp | at most 20 | 1.237 | us | slow | 0.535 | 1.237 | met on the schematic |
+| LP, BP and HP against the ideal biquad of the measured f0 and Q, typical | at most 0.5 | 0.071077 | dB | tt | 0.071077 | 0.071077 | met on the schematic |
+| LP, BP and HP against the ideal biquad of the measured f0 and Q | at most 1 | 0.42285 | dB | fast | 0.071077 | 0.42285 | met on the schematic |
+| Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held | at least 1920000, at most 2080000 | 2.0242e+06 | Hz | tt | 1.9924e+06 | 2.0242e+06 | met on the schematic |
+| Q at setting 2 | at least 1.7, at most 2.3 | 2.1736 |  | fast | 2.1174 | 2.1736 | met on the schematic |
+| Band-pass gain at f0 | at least -0.5, at most 0.5 | 0.37701 | dB | fast | -0.11118 | 0.37701 | met on the schematic |
+| Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 299.93 | nA | tt, sigma of 40 samples | 299.93 | 299.93 | met on the schematic |
+| THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -55.68 | dB | fast | -74.31 | -55.68 | met on the schematic |
+| Test-mode frequency against the same corner's AC f0 | at most 5 | 2.871 | % | fast | 2.2119 | 2.871 | met on the schematic |
+| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.17544 | us | tt | 0.16251 | 0.17544 | met on the schematic |
+| Supply current at Q = 1 with the test path off | at most 900 | 782.95 | uA | tt | 782.95 | 782.95 | met on the schematic |
+| Phase margin of every feedback amplifier with its real load | at least 45 | 74.11 | deg | fast | 74.11 | 91.84 | met on the schematic |
+| Settling of the operating point after a supply ramp | at most 20 | 0.745 | us | slow | 0.655 | 0.745 | met on the schematic |
 | Model f0 against the transistors | at most 3 |  | % |  |  |  | not measured |
 | Counter self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
 | Counter outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Counter setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Counter hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Counter routing violations | at most 0 |  |  |  |  |  | not measured |
-| Q at setting 2 within 10% | at least 1.8, at most 2.2 | 2.1404 |  | fast | 2.0179 | 2.1404 | met on the schematic (stretch) |
-| THD at the low-pass output, stretch | at most -46 | -52.78 | dB | fast | -57.37 | -52.78 | met on the schematic (stretch) |
+| Q at setting 2 within 10% | at least 1.8, at most 2.2 | 2.1736 |  | fast | 2.1174 | 2.1736 | met on the schematic (stretch) |
+| THD at the low-pass output, stretch | at most -46 | -55.68 | dB | fast | -74.31 | -55.68 | met on the schematic (stretch) |
 | Area of the drawn DOCCIII core | no limit |  | um2 |  |  |  | not measured (stretch) |
-| Phase margin of the loop that DOCCII2's Z- copy closes through its own y input | at least 45 | 65.399 | deg | fast | 65.399 | 70.009 | met on the schematic |
+| Phase margin of the loop that DOCCII2's Z- copy closes through its own y input | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
+| Low-pass output offset current without mismatch, at every corner | at least -500, at most 500 | -51.916 | nA | fast | -51.916 | -0.44928 | met on the schematic |
+
+The drawn DOCCIII, judged by `signoff run signoff/pelif_docciii.toml` in the same CI run on its extracted netlist (capacitance only): SIGNOFF PASS, with the kit's DRC clean, an LVS match of 68 devices and 10 ports, and 3079 fF of extracted wiring.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm | at least -0.5, at most 0.5 | 0.069947 | dB | fast | -0.0020283 | 0.069947 | met |
+| Area of the drawn DOCCIII core | no limit | 51959 | um2 | the bounding box of pelif_docciii | 51959 | 51959 | measured (stretch) |
+
+With the extracted DOCCIII in the whole filter, the first-cut layout still misses BP gain, Q at setting 2, the response rows and the test-mode frequency at fast, so the filter is not yet judged on it (see `signoff/pending`).
 
 ## Set-up
 
