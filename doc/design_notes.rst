@@ -144,3 +144,22 @@ Q = 2, and HP read 0.74 dB and 0.35 dB high at 4 f0. Because the error scales
 with the current in that copy, the fix sits in the copy itself: a 0.6 pF MIM
 across the degeneration resistor of the y mirror's output device gives it a
 lead that grows with frequency, and leaves its DC matching untouched.
+
+Extracted DOCCIII missing rows in the filter
+--------------------------------------------
+
+With the first-cut layout's extracted netlist in the whole filter, the BP
+gain read +1.31 dB and Q at setting 2 read 2.34 at fast, and the test-mode
+frequency was 6.0% off. The layout puts 140 to 160 fF of coupling on y, vg
+and s, which slows the DOCCIII's copies and shifts the phase balance. Not fixed
+yet: the layout must be tightened and the C1 lead resistor and the y copy's
+lead capacitor re-tuned on the extracted block. Until then the filter is
+judged with the schematic, and the item stands on the list of open items.
+
+Trim at the end of its range at slow
+------------------------------------
+
+After the third revision the trim search picked code 0 at slow, 5 at typical
+and 12 at fast. The larger output cascodes and DOCCII2's feed-forward
+capacitor add capacitance on n_in, which moved every code down by about one.
+Not fixed yet: the bank's fixed parts must lose about 0.14 pF, split 3:1.
