@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest rules layout plots model signoff core typ corners testmode testmode_start crossings conveyor vag rq testpath noise fullscale clean
+.PHONY: test pytest rules layout plots model signoff core typ corners testmode testmode_start crossings conveyor vag rq testpath noise noise_before fullscale clean
 
 test: pytest rules signoff
 
@@ -98,6 +98,23 @@ noise fullscale: $(CORE_GDS) | $(READY)
 		cat $$record; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# the same noise bench on the first whole circuit (commit 1541011), for the
+# record of the LP noise before the vbp lines were reworked
+BEFORE := 1541011
+noise_before: | $(READY)
+	@mkdir -p runs
+	rm -rf build/before && mkdir -p build/before/benches/design build/before/signoff
+	git archive $(BEFORE) circuit signoff/pelif.limits.toml | tar -x -C build/before
+	cp benches/design/noise.sp build/before/benches/design/
+	cp benches/design/noise_before.toml build/before/signoff/
+	@record=runs/noise_before_tt.txt; \
+	echo "# make noise_before: signoff sim signoff/noise_before.toml noise --corner tt in a copy of commit $(BEFORE)'s circuits, all schematics, bench of $(STAMP)" > $$record; \
+	(cd build/before && PYTHONPATH=$(CURDIR) $(SIGNOFF) sim signoff/noise_before.toml noise --corner tt --out $(CURDIR)/build/design/noise_before) >> $$record 2>&1; \
+	status=$$?; \
+	grep -h -E '^[a-z0-9_]+ += ' build/design/noise_before/spec/noise/tt/run.log >> $$record; \
+	cat build/design/noise_before/spec/noise/tt/post.log >> $$record; \
+	cat $$record; exit $$status
 
 # test mode from a small start at slow and at fast: ten ramped over 2 us, and
 # n_in damped by a bench switch while the test path starts up

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+import rules
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 DIODES = KIT / "libs.tech" / "ngspice" / "models" / "diodes.lib"
@@ -103,22 +105,10 @@ def junction_ff(kit, area_um2, perimeter_um, bias):
 # layout
 
 def well_of_net(path, net_name, cell_name=None):
-    if not Path(path).is_file():
-        raise WellError(f"no such layout: {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WellError(f"cannot read {path}: {error}")
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            raise WellError(f"{path} has no cell {cell_name}")
-    else:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise WellError(f"{path} has {len(tops)} top cells; name one with --cell")
-        cell = tops[0]
+        layout, cell = rules.read_gds(path, cell_name)
+    except rules.RuleError as error:
+        raise WellError(str(error))
 
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     regions = {name: l2n.make_layer(layout.layer(*spec), name) for name, spec in LAYERS.items()}

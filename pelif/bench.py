@@ -109,23 +109,22 @@ def testbench(code, qsel=0, ten=0, ten_delay=None, ten_rise=1e-9, hold=None):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, circuit, control):
+def spice_deck(title, head, circuit, control):
+    """An ngspice deck: its head lines, the circuit, then a control block that writes plain tables."""
     return "\n".join([
-        f"* {title}",
+        f"* {title}", *head, circuit,
+        ".control", "set wr_singlescale", "set wr_vecnames", control, ".endc", ".end", "",
+    ])
+
+
+def deck(title, header, netlist, circuit, control):
+    return spice_deck(title, [
         header,
         f".include {netlist}",
         f".include {TOP}",
         "* A 1 TOhm shunt on every node lets the operating point converge at Q = 2.",
         ".option method=gear reltol=1e-4 rshunt=1e12",
-        circuit,
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    ], circuit, control)
 
 
 def run_ngspice(folder, name, text):

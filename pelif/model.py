@@ -20,7 +20,8 @@ from types import SimpleNamespace
 import numpy as np
 
 from . import fit, measure
-from .bench import TOP, BenchError, Corner, ac_response, code_bits, deck, report, run_ngspice, testbench, trim_search
+from .bench import (TOP, BenchError, Corner, ac_response, code_bits, deck, report, run_ngspice, spice_deck, testbench,
+                    trim_search)
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "pelif_biquad.va"
@@ -386,22 +387,8 @@ def corner_lines(corner):
 
 
 def model_deck(title, corner, osdi, card, circuit, control):
-    return "\n".join([
-        f"* {title}",
-        corner_lines(corner),
-        f".include {card}",
-        ".option method=gear reltol=1e-4",
-        circuit,
-        ".control",
-        f"pre_osdi {osdi}",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+    head = [corner_lines(corner), f".include {card}", ".option method=gear reltol=1e-4"]
+    return spice_deck(title, head, circuit, "\n".join([f"pre_osdi {osdi}", "set num_threads=1", control]))
 
 
 def model_ac(corner, osdi, card, code, qsel, name, sweep="dec 100 1e5 2e7"):

@@ -97,6 +97,13 @@ let lp_inoise_2mhz_pa = inoise_spectrum*1e12
 print lp_noise_2mhz_pa lp_inoise_2mhz_pa
 print all > noise_2mhz.txt
 
+* integrated from 10 kHz to 4 MHz, twice the band edge
+destroy all
+noise v(nlp) iin dec 50 10k 4meg
+setplot noise2
+let lp_noise_4mhz_na = onoise_total*1e9
+print lp_noise_4mhz_na
+
 * integrated from 10 kHz to 10 MHz
 destroy all
 noise v(nlp) iin dec 50 10k 10meg
