@@ -54,13 +54,13 @@ core: $(CORE_GDS) | $(READY)
 	$(SIGNOFF) sim $(CONFIG) trim ac ac_q2 testmode --corner tt,slow,fast --out build/core
 
 # whole filter at the typical corner: AC, THD and offset
-typ: | $(READY)
+typ: $(CORE_GDS) | $(READY)
 	$(SIGNOFF) sim $(CONFIG) ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt
 
 # every row at every corner, with the 40-sample mismatch run
-corners: | $(READY)
+corners: $(CORE_GDS) | $(READY)
 	$(SIGNOFF) run $(CONFIG) --only spec -v
 
 # test-mode oscillation read by the counter at the typical corner, then the

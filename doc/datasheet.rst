@@ -139,7 +139,9 @@ Key figures
 -----------
 
 Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean
-clone of commit a9ffe52 on 2026-12-24 (verdict SIGNOFF PASS). Where names
+clone of commit f4ec4f8 on 2026-12-24 (verdict SIGNOFF PASS); the commits after
+it change only the documents, the plots, the records under runs/, and the
+prerequisites of two make targets that CI does not run. Where names
 the corner of the worst value. signoff prints "on the schematic" for every
 row with a schematic block in it, while the DOCCIII is its extracted netlist
 in every one of these benches. The last six rows are the project's own.
@@ -197,13 +199,13 @@ in every one of these benches. The last six rows are the project's own.
      - met on the schematic
    * - Test-mode frequency against the same corner's AC f0
      - at most 5
-     - 3.995
+     - 4.2241
      - %
      - fast
      - met on the schematic
    * - Test-mode oscillation at 90% amplitude after enable
      - at most 50
-     - 0.16547
+     - 0.16539
      - us
      - slow
      - met on the schematic
@@ -299,9 +301,9 @@ in every one of these benches. The last six rows are the project's own.
      - met on the schematic
    * - Phase margin of the test path's receiver and comparator follower loops with ten high
      - at least 45
-     - 46.267
+     - 46.914
      - deg
-     - slow
+     - fast
      - met
    * - Test-path gain from zt to inj at 2 MHz in every one of 40 mismatch samples, above the least gain that keeps the oscillation
      - at least 1.08
@@ -342,7 +344,7 @@ At every corner, from the same run:
    * - Test-mode count, and its error against the AC f0
      - 411, 3.7%
      - 409, 3.2%
-     - 418, 4.0%
+     - 419, 4.2%
    * - Model f0 against the transistors
      - 0.08%
      - 0.16%
@@ -368,14 +370,14 @@ each end. The curves below are the trim searches of that run.
 
 Through the model, f0 moves by +0.74% at -20 C and -1.14% at 85 C against
 27 C at every code, which is the rppd temperature coefficients
-(runs/model_f0_temperature_tt.txt, ``make model``, commit a9ffe52).
+(runs/model_f0_temperature_tt.txt, ``make model``, commit f4ec4f8).
 
 Test mode
 ---------
 
 With ten high and the counter started after the oscillation has settled
-(12 us after enable in the testmode bench), the count is 411 at typical, 409
-at slow and 418 at fast. The oscillation runs 3.2% to 4.0% below the same
+(at 12 us, 10 us after enable, in the testmode bench), the count is 411 at typical, 409
+at slow and 419 at fast. The oscillation runs 3.2% to 4.2% below the same
 corner's AC f0, mostly because of the test path's lag at 2 MHz (2.7 degrees
 at typical), and the limit is 5%. The testmode bench runs the transistor
 filter with the counter in Icarus through ngspice's d_cosim, with clk at
@@ -385,10 +387,14 @@ The enable edge kicks n_in, so the oscillation reaches 90% of its final swing
 within 0.17 us (it reads 0 us at typical, where the first period already
 swings above the final amplitude). Growth from a small start was simulated
 with n_in damped by a bench switch while the test path starts and released
-over 1 us (``make testmode_start``, bench testmode_small, commit a9ffe52): at
+over 1 us (``make testmode_start``, bench testmode_small, commit f4ec4f8): at
 slow the oscillation grows from 0.26 mV with a time constant of 1.36 us and
 reaches 90% 8.5 us after release. A start from 20 uV would take under 14 us,
 inside the 50 us allowed.
+
+The plot shows n_in, osc and the count as the counter puts it out, at
+typical in the signoff run named under Key figures: ten rises at 2 us, the
+count starts at 12 us and holds 411 with done high.
 
 .. image:: testmode_tt.png
 
@@ -434,13 +440,23 @@ peaks at about twice the input, and DOCCII1 runs out of its standing current.
 At slow, with the input at the LP peak (1.53 MHz at code 7), the LP THD is
 -60.8 dB at 2.5 uA, -54.7 dB at 5 uA, -46.9 dB at 7.5 uA and -15.1 dB at
 10 uA peak, so the full-scale input at Q = 2 is 7.5 uA peak
-(runs/fullscale_slow.txt, ``make fullscale``, commit a9ffe52, transistors).
+(runs/fullscale_slow.txt, ``make fullscale``, commit f4ec4f8, extracted DOCCIII
+and schematics of the other blocks).
+
+The plot below (``make plots``) puts these points beside the thd bench's
+10 uA points at 200 kHz from the signoff run named under Key figures, and
+beside the model's curves at typical (runs/model_thd_tt.txt). The model
+distorts only where a sense current clips, so its curves show where the
+output runs out of current, not the transistors' THD below that.
+
+.. image:: thd_amplitude.png
 
 The LP output noise below is an estimate from .noise at code 7 and Q = 1,
 with the load's own noise left out (runs/noise_CORNER.txt, ``make noise``,
-commit a9ffe52). ngspice's devices are silent in a transient, so no transient
-figure here contains noise. The dynamic range is a 10 uA peak sine (7.07 uA
-rms) over the integrated noise.
+commit f4ec4f8, extracted DOCCIII and schematics of the other blocks).
+ngspice's devices are silent in a transient, so no transient figure here
+contains noise. The dynamic range is a 10 uA peak sine (7.07 uA rms) over the
+noise integrated from 10 kHz to 10 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -448,23 +464,35 @@ rms) over the integrated noise.
    * - Corner
      - At 200 kHz (pA/sqrt(Hz))
      - At 2 MHz (pA/sqrt(Hz))
+     - 10 kHz to 4 MHz (nA rms)
      - 10 kHz to 10 MHz (nA rms)
      - Dynamic range (dB)
    * - tt
      - 6.4
      - 18.4
+     - 26.8
      - 30.0
      - 47.5
    * - slow
      - 6.0
      - 16.7
+     - 25.7
      - 28.3
      - 48.0
    * - fast
      - 6.8
      - 17.9
+     - 27.3
      - 31.5
      - 47.0
+
+The same bench on the first whole circuit (commit 1541011, all schematics,
+``make noise_before``, runs/noise_before_tt.txt) gives 14.8 pA/sqrt(Hz) at
+200 kHz, 35.5 pA/sqrt(Hz) at 2 MHz and 52.6 nA rms from 10 kHz to 4 MHz at
+typical, where DOCCII2's vbp copy and its p mirror gave a third of the
+noise power at 200 kHz. Since each conveyor makes its n line from its own p
+line, the largest single contributor gives a tenth of the noise power at 200 kHz
+(runs/noise_tt.txt).
 
 At 2 MHz the bias block's reference devices give about half of the noise
 power.
@@ -524,11 +552,8 @@ project's row model_copy_gain holds each copy within 2%. It catches one finger
 too many in DOCCII1's LP copy (the planted fault doccii_lp_copy_finger), which
 reads 8.2% to 9.9% over the corners.
 
-The parameters below were fitted by the model bench on commit faa179a with
-``signoff sim`` at each corner. Since then two of the DOCCIII's mirror devices
-were redrawn with their unit fingers and the test path was resized, so the
-figures of a9ffe52 differ a little (its f0 errors are in the table of key
-figures).
+The parameters below were fitted by the model bench of the CI run of f4ec4f8
+named under Key figures, at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -542,41 +567,41 @@ figures).
      - 1
      - 13
    * - f0, transistors (MHz)
-     - 2.0194
-     - 2.0194
-     - 1.9928
+     - 2.0204
+     - 2.0209
+     - 1.9935
    * - f0, model (MHz)
-     - 2.0199
-     - 2.0213
-     - 1.9941
+     - 2.0221
+     - 2.0241
+     - 1.9951
    * - f0 error (%)
-     - 0.026
-     - 0.093
-     - 0.067
+     - 0.084
+     - 0.160
+     - 0.081
    * - Q, transistors and model
-     - 1.030, 1.032
-     - 1.034, 1.037
      - 1.031, 1.032
+     - 1.036, 1.037
+     - 1.032, 1.033
    * - Q at setting 2, transistors and model
-     - 2.069, 2.073
-     - 2.049, 2.053
-     - 2.114, 2.117
+     - 2.075, 2.080
+     - 2.055, 2.061
+     - 2.120, 2.124
    * - Worst copy against its ratio (%)
      - 0.53
-     - 0.48
+     - 0.47
      - 0.83
    * - alpha, DOCCIII / DOCCII1 / DOCCII2
-     - 0.991 at -0.29°, 0.991 at -0.19°, 0.991 at -0.30°
+     - 0.991 at -0.28°, 0.991 at -0.19°, 0.991 at -0.30°
      - 0.990 at -0.26°, 0.990 at -0.17°, 0.990 at -0.26°
-     - 0.992 at -0.32°, 0.992 at -0.22°, 0.992 at -0.35°
+     - 0.992 at -0.31°, 0.992 at -0.22°, 0.992 at -0.35°
    * - beta, DOCCIII zc
-     - 0.997 at -2.60°
-     - 0.998 at -2.52°
-     - 0.993 at -2.84°
+     - 0.997 at -2.65°
+     - 0.998 at -2.58°
+     - 0.993 at -2.86°
    * - gamma, DOCCIII y
-     - 1.002 at -0.47°
-     - 1.005 at +0.73°
-     - 0.998 at -1.80°
+     - 1.001 at -0.61°
+     - 1.004 at +0.55°
+     - 0.996 at -1.89°
    * - gamma, DOCCII1 zf / beta, zo
      - 0.995 at -3.30°, 0.995 at -1.84°
      - 0.995 at -3.21°, 0.996 at -1.77°
@@ -587,33 +612,33 @@ figures).
      - 0.995 at -4.24°, 3.978 at -2.95°
    * - Zx at 2 MHz, DOCCIII / DOCCII1 / DOCCII2 (Ohm)
      - 28+j163, 28+j167, 97+j419
-     - 30+j157, 30+j160, 92+j385
+     - 29+j157, 30+j160, 92+j385
      - 29+j175, 29+j180, 108+j475
    * - rx, lx, rox, DOCCII1
      - 14.3 Ohm, 13.3 uH, 2.00 kOhm
      - 15.7 Ohm, 12.8 uH, 1.88 kOhm
      - 14.1 Ohm, 14.4 uH, 2.18 kOhm
    * - Clip limits, DOCCIII / DOCCII1 / DOCCII2 (uA)
-     - -22.2/+21.6, -20.4/+22.9, -10.2/+27.8
-     - -22.0/+21.0, -20.3/+21.7, -10.2/+27.0
-     - -22.3/+21.2, -20.7/+22.6, -10.3/+26.6
+     - -20.4/+23.2, -20.4/+22.9, -10.2/+27.8
+     - -20.3/+22.7, -20.3/+21.7, -10.2/+27.0
+     - -20.7/+22.8, -20.7/+22.6, -10.3/+26.6
    * - Node capacitance n_in, n1 (fF)
-     - 91.5, 39.8
-     - 95.0, 40.9
-     - 90.2, 39.0
+     - 89.7, 39.3
+     - 93.1, 40.3
+     - 88.4, 38.7
    * - Node capacitance x3, x1, x2 (fF)
-     - 45.1, 48.7, 69.5
-     - 45.7, 48.7, 70.5
-     - 44.5, 48.7, 68.4
+     - 43.9, 48.7, 69.5
+     - 44.3, 48.7, 70.5
+     - 43.5, 48.7, 68.4
    * - R1, R2 at Q = 1, referred to 27 C (Ohm)
      - 20012, 20115
      - 22009, 22140
      - 18014, 18104
 
-Through the model (``make model``, fit at typical, commit a9ffe52,
+Through the model (``make model``, fit at typical, commit f4ec4f8,
 runs/model_thd_tt.txt and runs/model_step_tt.txt), the LP output clips near
 21.6 uA peak, where the conveyors' sense currents run out, a 5 uA input step
-overshoots by 17.6% at Q = 1 and 45.9% at Q = 2, and LP settles within 1%
+overshoots by 17.6% at Q = 1 and 46.0% at Q = 2, and LP settles within 1%
 after 0.69 us and 1.35 us. The model has no weak nonlinearity, so its THD
 below the clip is far lower than the transistors' and is not a figure of the
 part.

@@ -203,7 +203,7 @@ while the test path starts, and lets go over 1 us. The 50 pF takes up n_in's
 own DC level, because a plain resistor to mid-supply left a step of 40 mV at
 release. The oscillation then grows from 0.26 mV (slow) and 0.32 mV (fast)
 with a time constant of 1.36 us and 1.00 us, and reaches 90% of its swing
-8.5 and 7.4 us after release (make testmode_start, commit a9ffe52, extracted
+8.5 and 7.4 us after release (make testmode_start, commit f4ec4f8, extracted
 DOCCIII). A start from 20 uV (1 nA on 20 kOhm) would take about 3.5 us more,
 well inside the 50 us of the specification.
 

@@ -135,7 +135,8 @@ Third set of cases
        devices are long units (24/6 um p, 8/16 um n). The nominal LP offset is
        -14 nA at typical, +5 nA at slow and -56 nA at fast (operating point).
      - row lp_offset (40 samples); project row lp_offset_nominal at every
-       corner; recorded noise run (runs/noise_tt.txt)
+       corner; noise runs at typical before and after (runs/noise_before_tt.txt,
+       runs/noise_tt.txt)
    * - A 10 uA input near f0 at Q = 2 overloads DOCCII1 and n_in.
      - moderate
      - Not a design change. The THD bench judges both Q settings, and the

@@ -32,7 +32,7 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit a9ffe52 on 2026-12-24, which ended with SIGNOFF PASS for both configurations in 14.5 minutes on 8 cores. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The last six rows are the project's own.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit f4ec4f8 on 2026-12-24, which ended with SIGNOFF PASS for both configurations in 14.6 minutes on 8 cores. The commits after f4ec4f8 change only the documents, the plots, the records under runs/, and the prerequisites of `make typ` and `make corners`, which CI does not run. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,12 +43,12 @@ Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone
 | Band-pass gain at f0 | at least -0.5, at most 0.5 | -0.23927 | dB | slow | -0.23927 | 0.16664 | met on the schematic |
 | Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 293.27 | nA | tt, sigma of 40 samples | 293.27 | 293.27 | met on the schematic |
 | THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -55.7 | dB | fast | -74.42 | -55.7 | met on the schematic |
-| Test-mode frequency against the same corner's AC f0 | at most 5 | 3.995 | % | fast | 3.2097 | 3.995 | met on the schematic |
-| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.16547 | us | slow | 0 | 0.16547 | met on the schematic |
+| Test-mode frequency against the same corner's AC f0 | at most 5 | 4.2241 | % | fast | 3.2097 | 4.2241 | met on the schematic |
+| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.16539 | us | slow | 0 | 0.16539 | met on the schematic |
 | Supply current at Q = 1 with the test path off | at most 900 | 782.95 | uA | tt | 782.95 | 782.95 | met on the schematic |
 | Phase margin of every feedback amplifier with its real load | at least 45 | 74.203 | deg | fast | 74.203 | 91.846 | met on the schematic |
 | Settling of the operating point after a supply ramp | at most 20 | 0.725 | us | slow | 0.655 | 0.725 | met on the schematic |
-| Model f0 against the transistors | at most 3 | 0.15958 | % | slow | 0.08146 | 0.15958 | met on the schematic |
+| Model f0 against the transistors | at most 3 | 0.15958 | % | slow | 0.081459 | 0.15958 | met on the schematic |
 | Counter self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter setup slack, slow and fast | at least 0 | 14.95 | ns | tt | 14.95 | 14.95 | met |
@@ -60,7 +60,7 @@ Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone
 | Phase margin of the loop that DOCCII2's Z- copy closes through its own y input | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
 | Low-pass output offset current without mismatch, at every corner | at least -500, at most 500 | -51.915 | nA | fast | -51.915 | -0.44128 | met on the schematic |
 | Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it | at most 2 | 0.82529 | % | fast | 0.092744 | 0.82529 | met on the schematic |
-| Phase margin of the test path's receiver and comparator follower loops with ten high | at least 45 | 46.267 | deg | slow | 46.267 | 59.117 | met |
+| Phase margin of the test path's receiver and comparator follower loops with ten high | at least 45 | 46.914 | deg | fast | 46.914 | 58.247 | met |
 | Test-path gain from zt to inj at 2 MHz in every one of 40 mismatch samples, above the least gain that keeps the oscillation | at least 1.08 | 1.1014 |  | tt sample 11 | 1.1014 | 1.258 | met on the schematic |
 
 The drawn DOCCIII, judged by `signoff run signoff/pelif_docciii.toml` in the same CI run on its extracted netlist (capacitance only): SIGNOFF PASS, with the kit's DRC clean, an LVS match and 1430 fF of extracted wiring.
@@ -120,6 +120,7 @@ configuration in `signoff/`.
 | `make testmode_start` | test mode from a small start at slow and fast |
 | `make -j3 crossings` | each block's shortest bench at the six crossings, into runs/crossings.md |
 | `make conveyor`, `make vag`, `make rq`, `make testpath`, `make noise`, `make fullscale` | design benches, recorded in runs/ |
+| `make noise_before` | the noise bench on the first whole circuit (commit 1541011), recorded in runs/ for comparison |
 | `make plots` | the datasheet's plots from the last signoff run of the filter |
 
 The layout script and our own rule checks run with the Python that carries

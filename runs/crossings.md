@@ -1,6 +1,6 @@
 # Crossings
 
-Made by `make -j3 crossings` on 2026-12-24, commit a9ffe52. Each line comes from `signoff sim benches/design/crossings.toml BENCH --corner CORNER`, with the DOCCIII's extracted layout and the other blocks' schematics; a bench that failed says so.
+Made by `make -j3 crossings` on 2026-12-24, commit f4ec4f8. Each line comes from `signoff sim benches/design/crossings.toml BENCH --corner CORNER`, with the DOCCIII's extracted layout and the other blocks' schematics; a bench that failed says so.
 
 ## ff_3v0_hot
 
@@ -20,7 +20,7 @@ q1 code15: gain zc3 0.982993 zf1 0.976544 zf2 1.05531 zo2 1.05561 x_phase_deg x3
 q1 code15: lead_deg 4.35199 inductor_path_deg -3.21823 capacitor_path_deg -4.74564 net_deg 1.52742
 vag ff_3v0_hot: vag_v=1.4979, vag_err_mv=-2.101, idd_ua=118.53, ib3_ua=9.86, ib1_ua=9.86, ib2_ua=9.86, ibt_ua=9.86, vag_source5_mv=-2.1353, vag_sink5_mv=-2.0661, pulled_ib3_ua=-6.079e-12, pulled_ib1_ua=9.86, pulled_vag_err_mv=-2.101, ib3_span_pct=0.0006364, vag_zout_2mhz_ohm=39.06, vag_zout_10mhz_ohm=213.12, vag_zout_peak_ohm=1108.6, ugf_hz=3.9791e+07, phase_deg=-118.51, vag_pm_deg=61.487, loop_dc_db=37.612, step_max=1.5083, step_min=1.4874, vag_settle_us=9.9514, ib_settle_us=7.0364, ib1_final_ua=9.86, vag_step_mv=20.914
 rq ff_3v0_hot: r1_q1_ohm=18210, r2_q1_ohm=18327, idd_q1_na=0.15271, r1_q2_ohm=9147, r2_q2_ohm=36421, idd_q2_na=0.16539, r1_ten_ohm=18210, r2_ten_ohm=18327
-testpath ff_3v0_hot: tp_offset=1.1573e-08, tp_op=1.1854e-06, tp_zp=9.902e-07, tp_lp=4.967e-06, tp_lp10=5.0379e-06, tp_zmax=1.2513, tp_om=-1.1897e-06, tp_zm=-1.0097e-06, tp_lm=-5.1245e-06, tp_lm10=-5.1226e-06, tp_zmin=1.151, tp_gain=1.1876, tp_limit_pos_ua=4.967, tp_limit_neg_ua=-5.1245, tp_inj_at_8ua_ua=5.0379, tp_inj_at_minus_8ua_ua=-5.1226, tp_limit_asym_pct=-3.1202, tp_offset_na=11.573, tp_zt_min_v=1.151, tp_zt_max_v=1.2513, tp_lag=3.0296, tp_acg=1.1905, tp_phase_deg=3.0296, tp_gain_2mhz=1.1905, tp_zin=2.4719, tp_zin_10mhz_kohm=2.4718, tz1=1.5001e-06, tz2=1.7499e-06, tr=1.5201e-06, tf=1.774e-06 and 35 more
+testpath ff_3v0_hot: tp_offset=1.1573e-08, tp_op=1.1854e-06, tp_zp=9.902e-07, tp_lp=4.967e-06, tp_lp10=5.0379e-06, tp_zmax=1.2513, tp_om=-1.1897e-06, tp_zm=-1.0097e-06, tp_lm=-5.1245e-06, tp_lm10=-5.1226e-06, tp_zmin=1.151, tp_gain=1.1876, tp_limit_pos_ua=4.967, tp_limit_neg_ua=-5.1245, tp_inj_at_8ua_ua=5.0379, tp_inj_at_minus_8ua_ua=-5.1226, tp_limit_asym_pct=-3.1202, tp_offset_na=11.573, tp_zt_min_v=1.151, tp_zt_max_v=1.2513, tp_lag=2.9858, tp_acg=1.1905, tp_phase_deg=2.9858, tp_gain_2mhz=1.1905, tp_zin=2.4332, tp_zin_10mhz_kohm=2.4332, tz1=1.5001e-06, tz2=1.7499e-06, tr=1.5199e-06, tf=1.7737e-06 and 35 more
 docciii ff_3v0_hot: iy_in=2.7012e-05..5.3935e-05, ibp_out=2.6991e-05..5.3888e-05, bp_gain_db=-0.007566..-0.0067971
 ac ff_3v0_hot: response_error_db=0.35102, bp_gain_db=0.052321..0.22549, f0_hz=1.9866e+06, q=1.036, code=13
 row function_typ, met on the schematic: 0.35102 dB (at most 0.5) at ff_3v0_hot
@@ -46,7 +46,7 @@ q1 code15: gain zc3 0.986428 zf1 0.978636 zf2 1.05097 zo2 1.05153 x_phase_deg x3
 q1 code15: lead_deg 6.45012 inductor_path_deg -1.08578 capacitor_path_deg -4.85025 net_deg 3.76447
 vag ss_3v0_hot: vag_v=1.4958, vag_err_mv=-4.1827, idd_ua=114.73, ib3_ua=9.8332, ib1_ua=9.8332, ib2_ua=9.8332, ibt_ua=9.8332, vag_source5_mv=-4.2216, vag_sink5_mv=-4.1432, pulled_ib3_ua=5.1223e-12, pulled_ib1_ua=9.8332, pulled_vag_err_mv=-4.1827, ib3_span_pct=0.00060228, vag_zout_2mhz_ohm=45.749, vag_zout_10mhz_ohm=245.88, vag_zout_peak_ohm=1109.4, ugf_hz=3.719e+07, phase_deg=-111.53, vag_pm_deg=68.473, loop_dc_db=37.008, step_max=1.5066, step_min=1.4848, vag_settle_us=9.9564, ib_settle_us=8.0514, ib1_final_ua=9.8332, vag_step_mv=21.735
 rq ss_3v0_hot: r1_q1_ohm=22242, r2_q1_ohm=22403, idd_q1_na=0.0085998, r1_q2_ohm=11179, r2_q2_ohm=44485, idd_q2_na=0.0090722, r1_ten_ohm=22242, r2_ten_ohm=22403
-testpath ss_3v0_hot: tp_offset=8.6594e-09, tp_op=1.1313e-06, tp_zp=9.4333e-07, tp_lp=4.9583e-06, tp_lp10=5.0266e-06, tp_zmax=1.4853, tp_om=-1.2518e-06, tp_zm=-1.0566e-06, tp_lm=-5.1183e-06, tp_lm10=-5.117e-06, tp_zmin=1.38, tp_gain=1.1916, tp_limit_pos_ua=4.9583, tp_limit_neg_ua=-5.1183, tp_inj_at_8ua_ua=5.0266, tp_inj_at_minus_8ua_ua=-5.117, tp_limit_asym_pct=-3.1748, tp_offset_na=8.6594, tp_zt_min_v=1.38, tp_zt_max_v=1.4853, tp_lag=3.0238, tp_acg=1.1939, tp_phase_deg=3.0238, tp_gain_2mhz=1.1939, tp_zin=2.5761, tp_zin_10mhz_kohm=2.5761, tz1=1.5008e-06, tz2=1.7493e-06, tr=1.523e-06, tf=1.7752e-06 and 35 more
+testpath ss_3v0_hot: tp_offset=8.6594e-09, tp_op=1.1313e-06, tp_zp=9.4333e-07, tp_lp=4.9583e-06, tp_lp10=5.0266e-06, tp_zmax=1.4853, tp_om=-1.2518e-06, tp_zm=-1.0566e-06, tp_lm=-5.1183e-06, tp_lm10=-5.117e-06, tp_zmin=1.38, tp_gain=1.1916, tp_limit_pos_ua=4.9583, tp_limit_neg_ua=-5.1183, tp_inj_at_8ua_ua=5.0266, tp_inj_at_minus_8ua_ua=-5.117, tp_limit_asym_pct=-3.1748, tp_offset_na=8.6594, tp_zt_min_v=1.38, tp_zt_max_v=1.4853, tp_lag=3.0699, tp_acg=1.1938, tp_phase_deg=3.0699, tp_gain_2mhz=1.1938, tp_zin=2.6186, tp_zin_10mhz_kohm=2.6186, tz1=1.5008e-06, tz2=1.7493e-06, tr=1.5233e-06, tf=1.7756e-06 and 35 more
 docciii ss_3v0_hot: iy_in=2.2247e-05..4.4443e-05, ibp_out=2.2174e-05..4.4253e-05, bp_gain_db=-0.037264..-0.028368
 ac ss_3v0_hot: response_error_db=0.026819, bp_gain_db=-0.0083597..0.16208, f0_hz=1.9978e+06, q=1.0506, code=1
 row function_typ, met on the schematic: 0.026819 dB (at most 0.5) at ss_3v0_hot
@@ -72,7 +72,7 @@ q1 code15: gain zc3 0.98999 zf1 0.985502 zf2 1.0579 zo2 1.05792 x_phase_deg x3 -
 q1 code15: lead_deg 4.28176 inductor_path_deg -1.58728 capacitor_path_deg -3.86626 net_deg 2.27898
 vag ff_3v6_cold: vag_v=1.7992, vag_err_mv=-0.8043, idd_ua=120.25, ib3_ua=9.8515, ib1_ua=9.8515, ib2_ua=9.8515, ibt_ua=9.8515, vag_source5_mv=-0.83153, vag_sink5_mv=-0.77667, pulled_ib3_ua=-1.0262e-11, pulled_ib1_ua=9.8515, pulled_vag_err_mv=-0.8043, ib3_span_pct=0.00045429, vag_zout_2mhz_ohm=25.806, vag_zout_10mhz_ohm=140.36, vag_zout_peak_ohm=992.15, ugf_hz=5.2376e+07, phase_deg=-120.22, vag_pm_deg=59.78, loop_dc_db=37.891, step_max=1.8073, step_min=1.791, vag_settle_us=9.9614, ib_settle_us=6.4714, ib1_final_ua=9.8515, vag_step_mv=16.328
 rq ff_3v6_cold: r1_q1_ohm=17889, r2_q1_ohm=17956, idd_q1_na=0.0095194, r1_q2_ohm=8968, r2_q2_ohm=35778, idd_q2_na=0.00953, r1_ten_ohm=17889, r2_ten_ohm=17956
-testpath ff_3v6_cold: tp_offset=-1.6228e-08, tp_op=1.1119e-06, tp_zp=9.5818e-07, tp_lp=4.9468e-06, tp_lp10=5.0163e-06, tp_zmax=1.4102, tp_om=-1.2512e-06, tp_zm=-1.0418e-06, tp_lm=-5.1545e-06, tp_lm10=-5.1537e-06, tp_zmin=1.3262, tp_gain=1.1816, tp_limit_pos_ua=4.9468, tp_limit_neg_ua=-5.1545, tp_inj_at_8ua_ua=5.0163, tp_inj_at_minus_8ua_ua=-5.1537, tp_limit_asym_pct=-4.1125, tp_offset_na=-16.228, tp_zt_min_v=1.3261, tp_zt_max_v=1.4102, tp_lag=2.4662, tp_acg=1.1849, tp_phase_deg=2.4662, tp_gain_2mhz=1.1849, tp_zin=1.7356, tp_zin_10mhz_kohm=1.7356, tz1=1.5006e-06, tz2=1.7495e-06, tr=1.5191e-06, tf=1.7715e-06 and 35 more
+testpath ff_3v6_cold: tp_offset=-1.6228e-08, tp_op=1.1119e-06, tp_zp=9.5818e-07, tp_lp=4.9468e-06, tp_lp10=5.0163e-06, tp_zmax=1.4102, tp_om=-1.2512e-06, tp_zm=-1.0418e-06, tp_lm=-5.1545e-06, tp_lm10=-5.1537e-06, tp_zmin=1.3262, tp_gain=1.1816, tp_limit_pos_ua=4.9468, tp_limit_neg_ua=-5.1545, tp_inj_at_8ua_ua=5.0163, tp_inj_at_minus_8ua_ua=-5.1537, tp_limit_asym_pct=-4.1125, tp_offset_na=-16.228, tp_zt_min_v=1.3261, tp_zt_max_v=1.4102, tp_lag=2.4302, tp_acg=1.1849, tp_phase_deg=2.4301, tp_gain_2mhz=1.1849, tp_zin=1.708, tp_zin_10mhz_kohm=1.708, tz1=1.5006e-06, tz2=1.7495e-06, tr=1.5189e-06, tf=1.7713e-06 and 35 more
 docciii ff_3v6_cold: iy_in=2.7736e-05..5.5416e-05, ibp_out=2.767e-05..5.527e-05, bp_gain_db=-0.022944..-0.020728
 ac ff_3v6_cold: response_error_db=0.15682, bp_gain_db=-0.24095..-0.15682, f0_hz=2.0222e+06, q=1.0158, code=13
 row function_typ, met on the schematic: 0.15682 dB (at most 0.5) at ff_3v6_cold
@@ -98,7 +98,7 @@ q1 code15: gain zc3 0.986741 zf1 0.981056 zf2 1.05821 zo2 1.05853 x_phase_deg x3
 q1 code15: lead_deg 4.28311 inductor_path_deg -1.80326 capacitor_path_deg -3.89578 net_deg 2.09252
 vag ss_bcs: vag_v=1.4949, vag_err_mv=-5.0855, idd_ua=109.81, ib3_ua=9.8147, ib1_ua=9.8147, ib2_ua=9.8147, ibt_ua=9.8147, vag_source5_mv=-5.1192, vag_sink5_mv=-5.0512, pulled_ib3_ua=-8.2399e-12, pulled_ib1_ua=9.8147, pulled_vag_err_mv=-5.0855, ib3_span_pct=0.00051859, vag_zout_2mhz_ohm=32.006, vag_zout_10mhz_ohm=173.31, vag_zout_peak_ohm=1057.8, ugf_hz=4.637e+07, phase_deg=-119.72, vag_pm_deg=60.277, loop_dc_db=37.239, step_max=1.5042, step_min=1.4855, vag_settle_us=9.9514, ib_settle_us=8.8114, ib1_final_ua=9.8147, vag_step_mv=18.617
 rq ss_bcs: r1_q1_ohm=17889, r2_q1_ohm=18017, idd_q1_na=1.2599e-05, r1_q2_ohm=8989.6, r2_q2_ohm=35778, idd_q2_na=1.5657e-05, r1_ten_ohm=17889, r2_ten_ohm=18017
-testpath ss_bcs: tp_offset=-3.8365e-08, tp_op=1.0452e-06, tp_zp=9.1092e-07, tp_lp=4.9483e-06, tp_lp10=5.0108e-06, tp_zmax=1.6465, tp_om=-1.3369e-06, tp_zm=-1.089e-06, tp_lm=-5.1159e-06, tp_lm10=-5.1155e-06, tp_zmin=1.5558, tp_gain=1.1911, tp_limit_pos_ua=4.9483, tp_limit_neg_ua=-5.1159, tp_inj_at_8ua_ua=5.0108, tp_inj_at_minus_8ua_ua=-5.1155, tp_limit_asym_pct=-3.3299, tp_offset_na=-38.365, tp_zt_min_v=1.5557, tp_zt_max_v=1.6465, tp_lag=2.5159, tp_acg=1.193, tp_phase_deg=2.5159, tp_gain_2mhz=1.193, tp_zin=1.8095, tp_zin_10mhz_kohm=1.8095, tz1=1.5012e-06, tz2=1.7488e-06, tr=1.5224e-06, tf=1.7727e-06 and 35 more
+testpath ss_bcs: tp_offset=-3.8366e-08, tp_op=1.0452e-06, tp_zp=9.1092e-07, tp_lp=4.9483e-06, tp_lp10=5.0108e-06, tp_zmax=1.6465, tp_om=-1.3369e-06, tp_zm=-1.089e-06, tp_lm=-5.1159e-06, tp_lm10=-5.1155e-06, tp_zmin=1.5558, tp_gain=1.1911, tp_limit_pos_ua=4.9483, tp_limit_neg_ua=-5.1159, tp_inj_at_8ua_ua=5.0108, tp_inj_at_minus_8ua_ua=-5.1155, tp_limit_asym_pct=-3.3297, tp_offset_na=-38.366, tp_zt_min_v=1.5557, tp_zt_max_v=1.6465, tp_lag=2.4798, tp_acg=1.193, tp_phase_deg=2.4798, tp_gain_2mhz=1.193, tp_zin=1.7786, tp_zin_10mhz_kohm=1.7786, tz1=1.5012e-06, tz2=1.7488e-06, tr=1.5222e-06, tf=1.7724e-06 and 35 more
 docciii ss_bcs: iy_in=2.7618e-05..5.5171e-05, ibp_out=2.758e-05..5.5081e-05, bp_gain_db=-0.01426..-0.012221
 ac ss_bcs: response_error_db=0.11809, bp_gain_db=-0.15679..-0.11809, f0_hz=2.0137e+06, q=1.0215, code=13
 row function_typ, met on the schematic: 0.11809 dB (at most 0.5) at ss_bcs
@@ -124,7 +124,7 @@ q1 code15: gain zc3 0.989834 zf1 0.983303 zf2 1.05024 zo2 1.05087 x_phase_deg x3
 q1 code15: lead_deg 6.4474 inductor_path_deg -0.838713 capacitor_path_deg -4.83747 net_deg 3.99876
 vag ff_wcs: vag_v=1.8002, vag_err_mv=0.17628, idd_ua=123.54, ib3_ua=9.8655, ib1_ua=9.8655, ib2_ua=9.8655, ibt_ua=9.8655, vag_source5_mv=0.14503, vag_sink5_mv=0.20797, pulled_ib3_ua=-1.9655e-13, pulled_ib1_ua=9.8655, pulled_vag_err_mv=0.17628, ib3_span_pct=0.00052675, vag_zout_2mhz_ohm=37.908, vag_zout_10mhz_ohm=205.5, vag_zout_peak_ohm=1067.6, ugf_hz=4.1897e+07, phase_deg=-112.32, vag_pm_deg=67.676, loop_dc_db=37.911, step_max=1.81, step_min=1.7902, vag_settle_us=9.9664, ib_settle_us=5.8514, ib1_final_ua=9.8655, vag_step_mv=19.76
 rq ff_wcs: r1_q1_ohm=22242, r2_q1_ohm=22333, idd_q1_na=0.20725, r1_q2_ohm=11153, r2_q2_ohm=44485, idd_q2_na=0.22174, r1_ten_ohm=22242, r2_ten_ohm=22333
-testpath ff_wcs: tp_offset=2.8367e-08, tp_op=1.1958e-06, tp_zp=9.8991e-07, tp_lp=4.9598e-06, tp_lp10=5.0269e-06, tp_zmax=1.2526, tp_om=-1.1696e-06, tp_zm=-1.01e-06, tp_lm=-5.1575e-06, tp_lm10=-5.155e-06, tp_zmin=1.1543, tp_gain=1.1827, tp_limit_pos_ua=4.9598, tp_limit_neg_ua=-5.1575, tp_inj_at_8ua_ua=5.0269, tp_inj_at_minus_8ua_ua=-5.155, tp_limit_asym_pct=-3.9082, tp_offset_na=28.367, tp_zt_min_v=1.1543, tp_zt_max_v=1.2526, tp_lag=3.0011, tp_acg=1.1861, tp_phase_deg=3.0011, tp_gain_2mhz=1.1861, tp_zin=2.4483, tp_zin_10mhz_kohm=2.4483, tz1=1.5001e-06, tz2=1.7499e-06, tr=1.5187e-06, tf=1.7736e-06 and 35 more
+testpath ff_wcs: tp_offset=2.8367e-08, tp_op=1.1958e-06, tp_zp=9.8991e-07, tp_lp=4.9598e-06, tp_lp10=5.0269e-06, tp_zmax=1.2526, tp_om=-1.1696e-06, tp_zm=-1.01e-06, tp_lm=-5.1575e-06, tp_lm10=-5.155e-06, tp_zmin=1.1543, tp_gain=1.1827, tp_limit_pos_ua=4.9598, tp_limit_neg_ua=-5.1575, tp_inj_at_8ua_ua=5.0269, tp_inj_at_minus_8ua_ua=-5.155, tp_limit_asym_pct=-3.9082, tp_offset_na=28.367, tp_zt_min_v=1.1543, tp_zt_max_v=1.2526, tp_lag=3.0443, tp_acg=1.1861, tp_phase_deg=3.0443, tp_gain_2mhz=1.1861, tp_zin=2.4864, tp_zin_10mhz_kohm=2.4864, tz1=1.5001e-06, tz2=1.7499e-06, tr=1.5189e-06, tf=1.7739e-06 and 35 more
 docciii ff_wcs: iy_in=2.2349e-05..4.4657e-05, ibp_out=2.2251e-05..4.4415e-05, bp_gain_db=-0.047126..-0.038366
 ac ff_wcs: response_error_db=0.090381, bp_gain_db=-0.055427..0.05173, f0_hz=2.0057e+06, q=1.0443, code=1
 row function_typ, met on the schematic: 0.090381 dB (at most 0.5) at ff_wcs
@@ -150,7 +150,7 @@ q1 code15: gain zc3 0.99064 zf1 0.984943 zf2 1.05014 zo2 1.05042 x_phase_deg x3 
 q1 code15: lead_deg 6.34334 inductor_path_deg 0.314649 capacitor_path_deg -4.01049 net_deg 4.32514
 vag ss_3v6_cold: vag_v=1.7971, vag_err_mv=-2.9006, idd_ua=115.36, ib3_ua=9.8235, ib1_ua=9.8235, ib2_ua=9.8235, ibt_ua=9.8235, vag_source5_mv=-2.9299, vag_sink5_mv=-2.8708, pulled_ib3_ua=-5.2042e-12, pulled_ib1_ua=9.8235, pulled_vag_err_mv=-2.9006, ib3_span_pct=0.00042068, vag_zout_2mhz_ohm=30.49, vag_zout_10mhz_ohm=164.86, vag_zout_peak_ohm=1023.7, ugf_hz=5.0268e+07, phase_deg=-114.29, vag_pm_deg=65.713, loop_dc_db=37.823, step_max=1.8057, step_min=1.7884, vag_settle_us=9.9664, ib_settle_us=7.3364, ib1_final_ua=9.8235, vag_step_mv=17.297
 rq ss_3v6_cold: r1_q1_ohm=21848, r2_q1_ohm=21939, idd_q1_na=2.1741e-05, r1_q2_ohm=10956, r2_q2_ohm=43696, idd_q2_na=2.5382e-05, r1_ten_ohm=21848, r2_ten_ohm=21939
-testpath ss_3v6_cold: tp_offset=-2.1543e-08, tp_op=1.0571e-06, tp_zp=9.1068e-07, tp_lp=4.9348e-06, tp_lp10=5.0098e-06, tp_zmax=1.6477, tp_om=-1.3174e-06, tp_zm=-1.0893e-06, tp_lm=-5.1476e-06, tp_lm10=-5.1471e-06, tp_zmin=1.5586, tp_gain=1.1873, tp_limit_pos_ua=4.9348, tp_limit_neg_ua=-5.1476, tp_inj_at_8ua_ua=5.0098, tp_inj_at_minus_8ua_ua=-5.1471, tp_limit_asym_pct=-4.2212, tp_offset_na=-21.543, tp_zt_min_v=1.5586, tp_zt_max_v=1.6477, tp_lag=2.4885, tp_acg=1.1897, tp_phase_deg=2.4885, tp_gain_2mhz=1.1897, tp_zin=1.7884, tp_zin_10mhz_kohm=1.7884, tz1=1.5012e-06, tz2=1.7488e-06, tr=1.5215e-06, tf=1.7722e-06 and 35 more
+testpath ss_3v6_cold: tp_offset=-2.1543e-08, tp_op=1.0571e-06, tp_zp=9.1068e-07, tp_lp=4.9348e-06, tp_lp10=5.0098e-06, tp_zmax=1.6477, tp_om=-1.3174e-06, tp_zm=-1.0893e-06, tp_lm=-5.1476e-06, tp_lm10=-5.1471e-06, tp_zmin=1.5586, tp_gain=1.1873, tp_limit_pos_ua=4.9348, tp_limit_neg_ua=-5.1476, tp_inj_at_8ua_ua=5.0098, tp_inj_at_minus_8ua_ua=-5.1471, tp_limit_asym_pct=-4.2212, tp_offset_na=-21.543, tp_zt_min_v=1.5586, tp_zt_max_v=1.6477, tp_lag=2.5261, tp_acg=1.1897, tp_phase_deg=2.5261, tp_gain_2mhz=1.1897, tp_zin=1.8186, tp_zin_10mhz_kohm=1.8186, tz1=1.5012e-06, tz2=1.7488e-06, tr=1.5217e-06, tf=1.7725e-06 and 35 more
 docciii ss_3v6_cold: iy_in=2.2781e-05..4.5539e-05, ibp_out=2.267e-05..4.5271e-05, bp_gain_db=-0.051278..-0.042394
 ac ss_3v6_cold: response_error_db=0.31581, bp_gain_db=-0.27139..-0.19337, f0_hz=2.0273e+06, q=1.0335, code=1
 row function_typ, met on the schematic: 0.31581 dB (at most 0.5) at ss_3v6_cold
