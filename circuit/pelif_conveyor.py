@@ -290,16 +290,20 @@ def doccii2():
     return cell
 
 
-def main():
+def texts():
+    """Each netlist this script writes, by its path."""
     cells = [
         (docciii(), ""),
         (doccii(), "CWX x vss 30f    ; wells of the follower and its cascode, estimated"),
         (doccii2(), "CWX x vss 80f    ; wells of the follower and its cascode, estimated"),
     ]
-    for cell, x_load in cells:
-        # The DOCCIII is drawn, so its wire loads come from extraction.
-        wire_loads = x_load if x_load else None
-        (HERE / f"{cell.name}.sp").write_text(cell.text(wire_loads))
+    # The DOCCIII is drawn, so its wire loads come from extraction.
+    return {HERE / f"{cell.name}.sp": cell.text(x_load if x_load else None) for cell, x_load in cells}
+
+
+def main():
+    for path, text in texts().items():
+        path.write_text(text)
 
 
 if __name__ == "__main__":
