@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest rules layout plots model signoff core typ corners testmode testmode_start crossings conveyor vag rq testpath noise noise_before fullscale clean
+.PHONY: test pytest rules layout plots model signoff core typ corners testmode testmode_start crossings conveyor vag rq testpath noise noise_before x3_node fullscale clean
 
 test: pytest rules signoff
 
@@ -98,6 +98,14 @@ noise fullscale: $(CORE_GDS) | $(READY)
 		cat $$record; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# x3 of the drawn DOCCIII: extracted wiring and the NWell junction of its follower
+x3_node: $(CORE_GDS) | $(READY)
+	@mkdir -p runs
+	$(SIGNOFF) extract signoff/pelif_docciii.toml pelif_docciii
+	@echo "# make x3_node: signoff extract signoff/pelif_docciii.toml pelif_docciii, then $(LAYOUT_PYTHON) layout/well_cap.py $(CORE_GDS) --extracted build/extracted/pelif_docciii.spice, $(STAMP)" > runs/x3_node.txt
+	$(LAYOUT_PYTHON) layout/well_cap.py $(CORE_GDS) --extracted build/extracted/pelif_docciii.spice >> runs/x3_node.txt
+	@cat runs/x3_node.txt
 
 # the same noise bench on the first whole circuit (commit 1541011), for the
 # record of the LP noise before the vbp lines were reworked
