@@ -170,13 +170,15 @@ model: $(CORE_GDS) | $(READY)
 	$(PYTHON) -m pelif.model records $(MODEL_RUN)/spec/model/$(MODEL_CORNER) $(MODEL_RUN)/work \
 		"signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RUN)"
 
-# datasheet plots from the last signoff run of the filter
+# datasheet plots from the last signoff run of the filter and the records in runs/,
+# and the picture of the drawn DOCCIII
 $(VENV)/plots-ready: | $(READY)
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	touch $@
 
-plots: | $(VENV)/plots-ready
+plots: $(CORE_GDS) | $(VENV)/plots-ready
 	$(PYTHON) -m pelif.plots build/signoff/pelif doc
+	$(LAYOUT_PYTHON) layout/plot.py $(CORE_GDS) --out doc/pelif_docciii_layout.png
 
 .PHONY: FORCE
 FORCE:

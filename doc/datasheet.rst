@@ -133,15 +133,16 @@ Operating conditions
    * - Test clock clk
      - 50 MHz on vddd
    * - Supply current, typical, Q = 1, test path off
-     - 783 uA
+     - 783 uA (row idd in the run under Key figures)
 
 Key figures
 -----------
 
 Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean
-clone of commit f4ec4f8 on 2026-12-24 (verdict SIGNOFF PASS); the commits after
-it change only the documents, the plots, the records under runs/, and the
-prerequisites of two make targets that CI does not run. Where names
+clone of commit f4ec4f8 on 2026-12-24 (verdict SIGNOFF PASS). The commits
+after it change no netlist, bench or limit: only the documents, the plots, the
+records under runs/, make targets that CI does not run, and a test that the
+committed netlists are what their scripts write. Where names
 the corner of the worst value. signoff prints "on the schematic" for every
 row with a schematic block in it, while the DOCCIII is its extracted netlist
 in every one of these benches. The last six rows are the project's own.
@@ -673,8 +674,12 @@ wiring, and the block's own row on its extracted netlist:
      - measured
 
 x3 holds 17.7 fF of extracted wiring and 19.0 to 19.8 fF of NWell junction
-(from the drawn well and the kit's isolbox diode, runs/x3_node.txt), 36.6 to
+(from the drawn well and the kit's isolbox diode, runs/x3_node.txt, ``make
+x3_node``, commit 5ce8bbc), 36.6 to
 37.4 fF in all against the 30 +- 10 fF of the schematic's former estimate.
+
+The picture below is the drawn DOCCIII of commit 5ce8bbc (``make plots``,
+layout/plot.py), with the active, poly, metal, well and MIM layers shown.
 
 .. image:: pelif_docciii_layout.png
 

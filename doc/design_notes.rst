@@ -325,4 +325,7 @@ of their own.
 The first cut of these two compensation capacitors was written as plain
 SPICE capacitors, which no kit device stands behind. They are now cap_cmim
 squares of 5.11 um (40 fF) and 4.42 um (30 fF), and the loops read 46.9 to
-58.2 deg over the three corners.
+58.2 deg over the three corners. The same change moved the test-mode
+frequency error at fast from 4.0% to 4.2% and left slow at 3.2% (signoff runs
+of commits a9ffe52 and f4ec4f8 in CI), so the table's last row now reads 3.2
+and 4.2% after.

@@ -19,7 +19,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path, nargs="?", default=ROOT / "build" / "layout" / "pelif_docciii.gds")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "pelif_docciii_layout.png")
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=520)
     args = parser.parse_args()
     if not args.gds.is_file():
         sys.exit(f"plot: no such layout: {args.gds}")

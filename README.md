@@ -32,7 +32,7 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit f4ec4f8 on 2026-12-24, which ended with SIGNOFF PASS for both configurations in 14.6 minutes on 8 cores. The commits after f4ec4f8 change only the documents, the plots, the records under runs/, and the prerequisites of `make typ` and `make corners`, which CI does not run. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The last six rows are the project's own.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit f4ec4f8 on 2026-12-24, which ended with SIGNOFF PASS for both configurations in 14.6 minutes on 8 cores. The commits after f4ec4f8 change only the documents, the plots, the records under runs/, make targets that CI does not run, and the way the netlist scripts hand over their text, with a new test that the committed netlists are what those scripts write; no netlist, bench or limit changed. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The last six rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -121,7 +121,8 @@ configuration in `signoff/`.
 | `make -j3 crossings` | each block's shortest bench at the six crossings, into runs/crossings.md |
 | `make conveyor`, `make vag`, `make rq`, `make testpath`, `make noise`, `make fullscale` | design benches, recorded in runs/ |
 | `make noise_before` | the noise bench on the first whole circuit (commit 1541011), recorded in runs/ for comparison |
-| `make plots` | the datasheet's plots from the last signoff run of the filter |
+| `make x3_node` | the extracted wiring and the follower's well junction on x3 of the drawn DOCCIII, recorded in runs/ |
+| `make plots` | the datasheet's plots from the last signoff run of the filter and the records in runs/, and the picture of the drawn DOCCIII |
 
 The layout script and our own rule checks run with the Python that carries
 the klayout module (`PYTHON_EXE`, or python3 of the venv).
