@@ -16,7 +16,10 @@ vpbp20 bp20 bpo20 0
 rbp20 bpo20 mid 1k
 rzt20 zt20 mid 1k
 rten20 ten20 0 1k
-xd20 vdd 0 ib20 ten20 y20 x20 x20 zc20 bp20 zt20 pelif_docciii
+* za steered to the dump, held at mid-supply
+vzd20 zd20 mid 0
+rza20 za20 mid 1k
+xd20 vdd 0 ib20 ten20 0 y20 x20 x20 zc20 bp20 zt20 za20 zd20 pelif_docciii
 * follower well junction on x, which the extraction lacks
 cwell20 x20 0 19.4f
 
@@ -34,7 +37,10 @@ vpbp40 bp40 bpo40 0
 rbp40 bpo40 mid 1k
 rzt40 zt40 mid 1k
 rten40 ten40 0 1k
-xd40 vdd 0 ib40 ten40 y40 x40 x40 zc40 bp40 zt40 pelif_docciii
+* za steered to the dump, held at mid-supply
+vzd40 zd40 mid 0
+rza40 za40 mid 1k
+xd40 vdd 0 ib40 ten40 0 y40 x40 x40 zc40 bp40 zt40 za40 zd40 pelif_docciii
 cwell40 x40 0 19.4f
 
 .option method=gear reltol=1e-4

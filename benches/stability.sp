@@ -21,20 +21,24 @@ rtrim2 trims trim2 1k
 rtrim1 trims trim1 1k
 rtrim0 trims trim0 1k
 vten ten 0 0
+vaen aen 0 0
 
 * loads
 rlp lp mid 1k
 rbp bp mid 1k
 rhp hp mid 1k
+rntch ntch mid 1k
+rap ap mid 1k
 cosc osc 0 10f
 
 * The filter, as in pelif_filter, with each sense pin fed from its force pin
 * through an inductor that closes the loop at DC only. The test signal comes
 * in through a capacitor that is a short at AC.
-xbias vdd 0 iref ib3 ib1 ib2 ibt vag vags pelif_bias
-x3 vdd 0 ib3 ten in x3 xs3 n1 bp zt pelif_docciii
-x1 vdd 0 ib1 n1 x1 xs1 in lp pelif_doccii
-x2 vdd 0 ib2 y2 x2 xs2 in hp pelif_doccii2
+xbias vdd 0 iref ib3 ib1 ib2 ibt iba vag vags pelif_bias
+x3 vdd 0 ib3 ten aen in x3 xs3 n1 bp zt za3 zd pelif_docciii
+x1 vdd 0 ib1 aen n1 x1 xs1 in lp zs zd pelif_doccii
+x2 vdd 0 ib2 aen y2 x2 xs2 in hp zs zd pelif_doccii2
+xaux vdd 0 iba aen zs za3 zd ntch ap pelif_aux
 xrq vdd 0 x1 x3 vag qsel ten pelif_rq
 xc1 n1c n1c 0 trim3 trim2 trim1 trim0 pelif_cbank
 xrl n1 n1c 0 rppd w=2u l=11.27u b=0

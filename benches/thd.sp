@@ -29,17 +29,22 @@ rtrim2 trim2s trim2 1k
 rtrim1 trim1s trim1 1k
 rtrim0 trim0s trim0 1k
 vten ten 0 0
+vaen aen 0 0
 
 * loads
 vlp lp lpo 0
 vbp bp bpo 0
 vhp hp hpo 0
+vntch ntch ntcho 0
+vap ap apo 0
 rlp lpo mid 1k
 rbp bpo mid 1k
 rhp hpo mid 1k
+rntch ntcho mid 1k
+rap apo mid 1k
 cosc osc 0 10f
 
-xf vdd 0 vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc pelif_filter
+xf vdd 0 vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc pelif_filter
 
 * A 1 TOhm shunt on every node lets the operating point converge at Q = 2; it draws under 4 pA.
 .option method=gear reltol=1e-4 rshunt=1e12

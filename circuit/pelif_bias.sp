@@ -1,5 +1,5 @@
 * pelif_bias: 10 uA bias outputs and the vag buffer
-.subckt pelif_bias vdd vss iref ib3 ib1 ib2 ibt vag vags
+.subckt pelif_bias vdd vss iref ib3 ib1 ib2 ibt iba vag vags
 
 * reference sink
 xmn_refc iref iref nbn vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; cascode diode, wide so nbn keeps its headroom
@@ -22,6 +22,8 @@ xmp_o2 no2 vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=5 as=5.44p ad=5.44p ps=32.68u 
 xmp_c2 ib2 vbpc no2 no2 sg13_hv_pmos w=16u l=1u ng=5 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode
 xmp_ot not vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=5 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 5 of the reference fingers
 xmp_ct ibt vbpc not not sg13_hv_pmos w=16u l=1u ng=5 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode
+xmp_oa noa vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=5 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 5 of the reference fingers
+xmp_ca iba vbpc noa noa sg13_hv_pmos w=16u l=1u ng=5 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; cascode
 
 * vdd/2 divider
 xr_top vdd vmid vss rppd w=1u l=95.5u b=9 ; 250 kOhm, 6.6 uA through the pair at 3.3 V
@@ -60,6 +62,7 @@ cw_no3 no3 vss 5f
 cw_no1 no1 vss 5f
 cw_no2 no2 vss 5f
 cw_not not vss 5f
+cw_noa noa vss 5f
 cw_vmid vmid vss 5f
 cw_ntail ntail vss 5f
 cw_nd nd vss 5f

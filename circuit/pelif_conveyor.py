@@ -169,7 +169,7 @@ class Conveyor:
                 "diode through its cascode, as its copies"),
         )
 
-    def plus(self, out, label, gain=1, gated=False):
+    def plus(self, out, label, gain=1, gated=False, lag=None):
         self.group(label)
         units = self.copy_units
         tag = out.upper()
@@ -188,6 +188,36 @@ class Conveyor:
                 max(1, gain * units // 2)),
             unit(f"XMN{tag}", "n", f"n{out}", "vbn", "vss", "vss", units * gain,
                  f"cancels the standing {10 * units * gain} uA"),
+        )
+        if lag:
+            self.add(cap(f"XC{tag}", node, "vdd", lag[0], lag[1]))
+
+    def steered(self, label, gain=1, lag=None):
+        """za: a twin of the output copy whose standing current is not cancelled,
+        steered whole to za or to the dump zd, so that it keeps its bias in both states."""
+        self.group(label)
+        units = self.copy_units
+        for index in range(gain):
+            suffix = "" if gain == 1 else str(index + 1)
+            self.add(
+                rppd(f"XRZA{suffix}", "vdd", f"rza{suffix}", self.p_resistor),
+                mos(f"XMPZA{suffix}", "p", "pza", "s", f"rza{suffix}", "vdd", **scaled(P_SIGNAL, units)),
+            )
+        cascode = dict(w=P_CASCODE_W * gain * units / 2, l=CASCODE_L, ng=gain * units)
+        self.add(
+            mos("XMPZAC", "p", "za", "vbpca", "pza", "pza", **cascode),
+            mos("XMPZDC", "p", "zd", "vbpcd", "pza", "pza", **cascode),
+        )
+        if lag:
+            self.add(cap("XCZA", "pza", "vdd", lag[0], lag[1]))
+        self.group("za steering: aen high to za, low to zd")
+        self.add(
+            mos("XMIA1", "n", "aenb", "aen", "vss", "vss", 1.0, 0.5, 1),
+            mos("XMIA2", "p", "aenb", "aen", "vdd", "vdd", 2.0, 0.5, 1),
+            mos("XMAS1", "p", "vbpca", "aenb", "vbpc", "vdd", 4.0, 0.5, 1),
+            mos("XMAS2", "p", "vbpca", "aen", "vdd", "vdd", 2.0, 0.5, 1),
+            mos("XMAS3", "p", "vbpcd", "aen", "vbpc", "vdd", 4.0, 0.5, 1),
+            mos("XMAS4", "p", "vbpcd", "aenb", "vdd", "vdd", 2.0, 0.5, 1),
         )
 
     def minus(self, out, label, balance=None, lead=None):
@@ -252,13 +282,14 @@ class Conveyor:
 
 def docciii():
     cell = Conveyor("pelif_docciii", "DOCCIII, its X current mirrored back into Y, with Z+ copies zc and bp and a test copy zt",
-                    "vdd vss ib ten y x xs zc bp zt", x_units=6, sink_units=8, link_units=2,
+                    "vdd vss ib ten aen y x xs zc bp zt za zd", x_units=6, sink_units=8, link_units=2,
                     follower=(60.0, 4, "small, x node under 60 fF"))
     cell.bias()
     cell.buffer()
     cell.x_stage()
     cell.plus("zc", "zc: Z+ copy into C1")
     cell.plus("bp", "bp: Z+ copy, band-pass output")
+    cell.steered("za: twin of bp for the all-pass")
     cell.minus("y", "y: Z- copy back into y", lead=20.0)
     cell.gate_switches()
     cell.plus("zt", "zt: Z+ test copy", gated=True)
@@ -267,25 +298,27 @@ def docciii():
 
 def doccii():
     cell = Conveyor("pelif_doccii", "DOCCII with one Z- and one Z+ copy (DOCCII1, inductor path)",
-                    "vdd vss ib y x xs zf zo", x_units=6, sink_units=8, link_units=2,
+                    "vdd vss ib aen y x xs zf zo za zd", x_units=6, sink_units=8, link_units=2,
                     follower=(60.0, 4, "small, x node under 60 fF"))
     cell.bias()
     cell.buffer()
     cell.x_stage()
     cell.plus("zo", "zo: Z+ copy")
+    cell.steered("za: twin of zo for the notch and all-pass")
     cell.minus("zf", "zf: Z- copy")
     return cell
 
 
 def doccii2():
     cell = Conveyor("pelif_doccii2", "DOCCII driving the x part of C2, with a Z- copy and a Z+ copy of gain 4 (DOCCII2)",
-                    "vdd vss ib y x xs zf zo", x_units=3, sink_units=4, link_units=3,
+                    "vdd vss ib aen y x xs zf zo za zd", x_units=3, sink_units=4, link_units=3,
                     follower=(200.0, 8, "0.6 mS, x pole with 1.3 pF near 70 MHz"),
                     p_resistor=38.0, n_resistor=57.4, copy_units=1, feedforward=36.0)
     cell.bias()
     cell.buffer()
     cell.x_stage()
     cell.plus("zo", "zo: Z+ copy of gain 4, since a quarter of C2 sits on x", gain=4)
+    cell.steered("za: twin of zo for the notch and all-pass", gain=4)
     cell.minus("zf", "zf: Z- copy")
     return cell
 

@@ -1,6 +1,6 @@
 * pelif_doccii2: DOCCII driving the x part of C2, with a Z- copy and a Z+ copy of gain 4 (DOCCII2)
 * Typed out by circuit/pelif_conveyor.py from its device sizes; edit the script, not this file.
-.subckt pelif_doccii2 vdd vss ib y x xs zf zo
+.subckt pelif_doccii2 vdd vss ib aen y x xs zf zo za zd
 
 * bias from the 10 uA input
 XMN0 ib ib vss vss sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; long, DC only
@@ -71,6 +71,26 @@ XMPZOC zo vbpc pzo pzo sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.5
 XMNZOC zo vbnc nzo vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNZO nzo vbn vss vss sg13_hv_nmos w=32u l=16u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u    ; cancels the standing 40 uA
 
+* za: twin of zo for the notch and all-pass
+XRZA1 vdd rza1 vss rppd w=1u l=38u b=0
+XMPZA1 pza s rza1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZA2 vdd rza2 vss rppd w=1u l=38u b=0
+XMPZA2 pza s rza2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZA3 vdd rza3 vss rppd w=1u l=38u b=0
+XMPZA3 pza s rza3 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRZA4 vdd rza4 vss rppd w=1u l=38u b=0
+XMPZA4 pza s rza4 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPZAC za vbpca pza pza sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
+XMPZDC zd vbpcd pza pza sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
+
+* za steering: aen high to za, low to zd
+XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIA2 aenb aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS1 vbpca aenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAS2 vbpca aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS3 vbpcd aen vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAS4 vbpcd aenb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * zf: Z- copy
 XRZFP vdd rzfp vss rppd w=1u l=38u b=0
 XMPZF pzf s rzfp vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -85,38 +105,46 @@ XMPZFKC zf vbpc kzf kzf sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68
 XMPZFK kzf vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u pd=25.16u    ; cancels the standing 10 uA
 
 * estimated wire loads
-CW1 dzf vss 5f
-CW2 fd vss 5f
-CW3 gzf vss 5f
-CW4 kzf vss 5f
-CW5 nl vss 5f
-CW6 nzf vss 5f
-CW7 nzo vss 5f
-CW8 oa vss 5f
-CW9 p0 vss 5f
-CW10 pl vss 5f
-CW11 pzf vss 5f
-CW12 pzo vss 5f
-CW13 rd vss 5f
-CW14 rnc vss 5f
-CW15 rpc vss 5f
-CW16 rzfd vss 5f
-CW17 rzfn vss 5f
-CW18 rzfp vss 5f
-CW19 rzo1 vss 5f
-CW20 rzo2 vss 5f
-CW21 rzo3 vss 5f
-CW22 rzo4 vss 5f
-CW23 s vss 5f
-CW24 sd vss 5f
-CW25 tail vss 5f
-CW26 vbn vss 5f
-CW27 vbnc vss 5f
-CW28 vbp vss 5f
-CW29 vbpc vss 5f
-CW30 vbt vss 5f
-CW31 vg vss 5f
-CW32 xis vss 5f
+CW1 aenb vss 5f
+CW2 dzf vss 5f
+CW3 fd vss 5f
+CW4 gzf vss 5f
+CW5 kzf vss 5f
+CW6 nl vss 5f
+CW7 nzf vss 5f
+CW8 nzo vss 5f
+CW9 oa vss 5f
+CW10 p0 vss 5f
+CW11 pl vss 5f
+CW12 pza vss 5f
+CW13 pzf vss 5f
+CW14 pzo vss 5f
+CW15 rd vss 5f
+CW16 rnc vss 5f
+CW17 rpc vss 5f
+CW18 rza1 vss 5f
+CW19 rza2 vss 5f
+CW20 rza3 vss 5f
+CW21 rza4 vss 5f
+CW22 rzfd vss 5f
+CW23 rzfn vss 5f
+CW24 rzfp vss 5f
+CW25 rzo1 vss 5f
+CW26 rzo2 vss 5f
+CW27 rzo3 vss 5f
+CW28 rzo4 vss 5f
+CW29 s vss 5f
+CW30 sd vss 5f
+CW31 tail vss 5f
+CW32 vbn vss 5f
+CW33 vbnc vss 5f
+CW34 vbp vss 5f
+CW35 vbpc vss 5f
+CW36 vbpca vss 5f
+CW37 vbpcd vss 5f
+CW38 vbt vss 5f
+CW39 vg vss 5f
+CW40 xis vss 5f
 CWX x vss 80f    ; wells of the follower and its cascode, estimated
 
 .ends pelif_doccii2

@@ -1,6 +1,6 @@
 * pelif_docciii: DOCCIII, its X current mirrored back into Y, with Z+ copies zc and bp and a test copy zt
 * Typed out by circuit/pelif_conveyor.py from its device sizes; edit the script, not this file.
-.subckt pelif_docciii vdd vss ib ten y x xs zc bp zt
+.subckt pelif_docciii vdd vss ib ten aen y x xs zc bp zt za zd
 
 * bias from the 10 uA input
 XMN0 ib ib vss vss sg13_hv_nmos w=8u l=16u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; long, DC only
@@ -71,6 +71,20 @@ XMPBP pbp s rbp vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9
 XMPBPC bp vbpc pbp pbp sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNBPC bp vbnc nbp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNBP nbp vbn vss vss sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u    ; cancels the standing 20 uA
+
+* za: twin of bp for the all-pass
+XRZA vdd rza vss rppd w=1u l=47.8u b=0
+XMPZA pza s rza vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9.16u
+XMPZAC za vbpca pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
+XMPZDC zd vbpcd pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
+
+* za steering: aen high to za, low to zd
+XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIA2 aenb aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS1 vbpca aenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAS2 vbpca aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS3 vbpcd aen vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMAS4 vbpcd aenb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * y: Z- copy back into y
 XRYP vdd ryp vss rppd w=1u l=47.8u b=0

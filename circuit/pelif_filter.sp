@@ -1,13 +1,16 @@
 * pelif_filter: minimum-configuration current-mode biquad, top level
-.subckt pelif_filter vdd vss vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc
+.subckt pelif_filter vdd vss vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc
 
 * bias and analog ground
-xbias vdd vss iref ib3 ib1 ib2 ibt vag vag pelif_bias
+xbias vdd vss iref ib3 ib1 ib2 ibt iba vag vag pelif_bias
 
 * conveyors: x and xs join at the load
-x3 vdd vss ib3 ten in x3 x3 n1 bp zt pelif_docciii
-x1 vdd vss ib1 n1 x1 x1 in lp pelif_doccii
-x2 vdd vss ib2 in x2 x2 in hp pelif_doccii2
+x3 vdd vss ib3 ten aen in x3 x3 n1 bp zt za3 zd pelif_docciii
+x1 vdd vss ib1 aen n1 x1 x1 in lp zs zd pelif_doccii
+x2 vdd vss ib2 aen in x2 x2 in hp zs zd pelif_doccii2
+
+* notch and all-pass: za1 and za2 join on zs
+xaux vdd vss iba aen zs za3 zd ntch ap pelif_aux
 
 * passives
 xrq vdd vss x1 x3 vag qsel ten pelif_rq
@@ -39,6 +42,13 @@ CW11 ibt vss 20f
 CW12 lp vss 20f
 CW13 bp vss 20f
 CW14 hp vss 20f
+CW16 ntch vss 20f
+CW17 ap vss 20f
+CW18 zs vss 20f
+CW19 za3 vss 20f
+CW20 zd vss 20f
+CW21 iba vss 20f
+CW22 aen vss 20f
 
 * The DOCCIII's follower has its NWell on x3. Its junction to the substrate is
 * in neither the MOS model nor the extraction: 19.4 fF at 1.65 V from the drawn

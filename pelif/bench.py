@@ -52,7 +52,7 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def testbench(code, qsel=0, ten=0, ten_delay=None, ten_rise=1e-9, hold=None):
+def testbench(code, qsel=0, ten=0, ten_delay=None, ten_rise=1e-9, hold=None, aen=0, ap_open=False):
     """The filter as the receiver drives and loads it (see the datasheet's Testbench section)."""
     bits = code_bits(code)
     lines = [
@@ -82,17 +82,27 @@ def testbench(code, qsel=0, ten=0, ten_delay=None, ten_rise=1e-9, hold=None):
         lines.append(f"vten tens 0 pwl(0 0 {ten_delay:g} 0 {ten_delay + ten_rise:g} {{vdd}})")
     lines += [
         "rten tens ten 1k",
+        f"vaen aens 0 {{{aen}*vdd}}",
+        "raen aens aen 1k",
         "",
         "* outputs into 1 kOhm at mid-supply",
         "vlp lp lpo 0",
         "vbp bp bpo 0",
         "vhp hp hpo 0",
+        "vntch ntch ntcho 0",
         "rlp lpo mid 1k",
         "rbp bpo mid 1k",
         "rhp hpo mid 1k",
+        "rntch ntcho mid 1k",
+    ]
+    if ap_open:
+        lines.append("* ap left open")
+    else:
+        lines += ["vap ap apo 0", "rap apo mid 1k"]
+    lines += [
         "cosc osc 0 10f",
         "",
-        "xf vdd 0 vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc pelif_filter",
+        "xf vdd 0 vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc pelif_filter",
     ]
     if hold is not None:
         release, fall = hold
@@ -165,21 +175,25 @@ def trim_search(corner):
     return measure.choose_trim(list(CODES), f0s)
 
 
-def ac_response(corner, code, qsel, name):
-    control = "\n".join([
-        "ac dec 100 1e5 2e7",
-        "let lp_re = real(i(vlp))", "let lp_im = imag(i(vlp))",
-        bp_vectors("bp"),
-        "let hp_re = real(i(vhp))", "let hp_im = imag(i(vhp))",
-        f"wrdata {name}.txt lp_re lp_im bp_re bp_im hp_re hp_im",
-    ])
-    text = deck(f"AC at {corner.name}, code {code}, qsel {qsel}", corner.header, corner.netlist,
-                testbench(code, qsel=qsel), control)
+def ac_outputs(corner, code, qsel, name, aen=0, outputs=("lp", "bp", "hp"), ap_open=False,
+               sweep="dec 100 1e5 2e7"):
+    """AC run of the trimmed filter: the frequencies and a dict of each output's complex current."""
+    lets = []
+    for out in outputs:
+        lets += [f"let {out}_re = real(i(v{out}))", f"let {out}_im = imag(i(v{out}))"]
+    columns = " ".join(f"{out}_re {out}_im" for out in outputs)
+    control = "\n".join([f"ac {sweep}", *lets, f"wrdata {name}.txt {columns}"])
+    text = deck(f"AC at {corner.name}, code {code}, qsel {qsel}, aen {aen}", corner.header, corner.netlist,
+                testbench(code, qsel=qsel, aen=aen, ap_open=ap_open), control)
     run_ngspice(corner.folder, name, text)
-    table = measure.read_table(corner.folder / f"{name}.txt")
-    f = table["frequency"]
-    return (f, table["lp_re"] + 1j * table["lp_im"], table["bp_re"] + 1j * table["bp_im"],
-            table["hp_re"] + 1j * table["hp_im"])
+    table = measure.read_table(corner.folder / f"{name}.txt",
+                               required=("frequency", *(f"{out}_{part}" for out in outputs for part in ("re", "im"))))
+    return table["frequency"], {out: table[f"{out}_re"] + 1j * table[f"{out}_im"] for out in outputs}
+
+
+def ac_response(corner, code, qsel, name):
+    f, out = ac_outputs(corner, code, qsel, name)
+    return f, out["lp"], out["bp"], out["hp"]
 
 
 def report(name, value, digits=5):
@@ -204,11 +218,19 @@ def bench_ac(corner):
     report("f0_hz", peak.f0, 7)
     report("q", peak.q)
     report("code", choice.code)
+    # LP against -HP at the trimmed f0: a notch or all-pass made of the two is
+    # only as deep or as flat as they agree there
+    balance = measure.balance_at(f, lp, hp, peak.f0)
+    report("lp_hp_gain_pct", balance.gain_error_pct)
+    report("lp_hp_phase_deg", balance.phase_deg)
 
     # band-pass gain at Q = 2 as well, since the specification does not limit it to Q = 1
     f, lp, bp, hp = ac_response(corner, choice.code, 1, "ac_q2")
     peak = measure.bandpass_peak(f, bp)
     report("bp_gain_db", measure.gain_db_at(f, bp, peak.f0))
+    balance = measure.balance_at(f, lp, hp, peak.f0)
+    report("lp_hp_gain_q2_pct", balance.gain_error_pct)
+    report("lp_hp_phase_q2_deg", balance.phase_deg)
 
 
 def bench_ac_q2(corner):
@@ -217,6 +239,41 @@ def bench_ac_q2(corner):
     peak = measure.bandpass_peak(f, bp)
     report("q", peak.q)
     report("f0_hz", peak.f0, 7)
+    report("code", choice.code)
+
+
+def bench_outputs(corner):
+    """Notch and all-pass outputs with aen high, and what aen does to the filter.
+
+    The notch depth is judged at Q = 1 against ntch's own pass band at f0/10;
+    the all-pass against 0 dB from f0/10 to 10 f0 at both Q settings, and its
+    phase at f0 against its phase at the sweep's start. Then ap is left open
+    and the trimmed f0, Q = 2 and BP gain are compared between aen low and high.
+    """
+    choice = trim_search(corner)
+    sweep = "dec 400 1e3 3e7"
+    for qsel, tag in ((0, ""), (1, "_q2")):
+        f, out = ac_outputs(corner, choice.code, qsel, f"outputs{tag}", aen=1,
+                            outputs=("bp", "ntch", "ap"), sweep=sweep)
+        f0 = measure.bandpass_peak(f, out["bp"]).f0
+        notch = measure.notch_depth(f, out["ntch"], f0 / 10)
+        report(f"notch_depth{tag}_db", notch.depth_db)
+        report(f"notch_f{tag}_hz", notch.f_min, 7)
+        flat = measure.allpass_deviation_db(f, out["ap"], f0 / 10, 10 * f0)
+        report(f"allpass{tag}_db", flat.worst_db)
+        turn = measure.phase_deg_at(f, out["ap"], f0) - measure.phase_deg_at(f, out["ap"], f[0])
+        report(f"allpass_phase{tag}_deg", -turn)
+
+    peaks = {}
+    for aen in (0, 1):
+        for qsel in (0, 1):
+            f, out = ac_outputs(corner, choice.code, qsel, f"toggle_aen{aen}_q{qsel + 1}", aen=aen,
+                                outputs=("bp",), ap_open=True)
+            peak = measure.bandpass_peak(f, out["bp"])
+            peaks[aen, qsel] = (peak, measure.gain_db_at(f, out["bp"], peak.f0))
+    report("aen_f0_shift_pct", 100 * (peaks[1, 0][0].f0 / peaks[0, 0][0].f0 - 1))
+    report("aen_q2_shift_pct", 100 * (peaks[1, 1][0].q / peaks[0, 1][0].q - 1))
+    report("aen_bp_shift_db", peaks[1, 0][1] - peaks[0, 0][1])
     report("code", choice.code)
 
 
@@ -298,7 +355,8 @@ def bench_testmode_small(corner):
     bench_testmode(corner, t_enable=1e-6, t_stop=60e-6, hold=(10e-6, 1e-6), count_at=None)
 
 
-BENCHES = {"trim": bench_trim, "ac": bench_ac, "ac_q2": bench_ac_q2, "testmode": bench_testmode,
+BENCHES = {"trim": bench_trim, "ac": bench_ac, "ac_q2": bench_ac_q2, "outputs": bench_outputs,
+           "testmode": bench_testmode,
            "testmode_ramp": bench_testmode_ramp, "testmode_small": bench_testmode_small}
 
 

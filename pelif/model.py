@@ -45,9 +45,9 @@ COPY_RATIOS = {("3", "zc"): 1.0, ("3", "bp"): 1.0, ("3", "y"): 1.0, ("1", "zf"):
 # Top-level nets of pelif_filter that the model carries
 NODES = ("in", "n1", "n1c", "x3", "x1", "x2")
 EXPECTED = {
-    "x3": ["vdd", "vss", "ib3", "ten", "in", "x3", "x3", "n1", "bp", "zt", "pelif_docciii"],
-    "x1": ["vdd", "vss", "ib1", "n1", "x1", "x1", "in", "lp", "pelif_doccii"],
-    "x2": ["vdd", "vss", "ib2", "in", "x2", "x2", "in", "hp", "pelif_doccii2"],
+    "x3": ["vdd", "vss", "ib3", "ten", "aen", "in", "x3", "x3", "n1", "bp", "zt", "za3", "zd", "pelif_docciii"],
+    "x1": ["vdd", "vss", "ib1", "aen", "n1", "x1", "x1", "in", "lp", "zs", "zd", "pelif_doccii"],
+    "x2": ["vdd", "vss", "ib2", "aen", "in", "x2", "x2", "in", "hp", "zs", "zd", "pelif_doccii2"],
     "xrq": ["vdd", "vss", "x1", "x3", "vag", "qsel", "ten", "pelif_rq"],
     "xc1": ["n1c", "n1c", "vss", "trim3", "trim2", "trim1", "trim0", "pelif_cbank"],
     "xc2": ["in", "x2", "vss", "trim3", "trim2", "trim1", "trim0", "pelif_cbank"],
@@ -110,11 +110,13 @@ def blocks_circuit(code, top):
         "iref vdd iref dc 10u",
         "rref vdd iref 10meg",
         "cref vdd iref 1p",
-        "xbias vdd 0 iref ib3 ib1 ib2 ibt vag vag pelif_bias",
+        "xbias vdd 0 iref ib3 ib1 ib2 ibt iba vag vag pelif_bias",
+        "rba iba 0 50k",
         "",
         "* static controls, Q = 1 and the trimmed code",
         "vq qsel 0 0",
         "vten ten 0 0",
+        "vaen aen 0 0",
     ]
     lines += [f"v{name} {name} 0 {{{bit}*vdd}}" for name, bit in bits.items()]
     lines += [
@@ -123,9 +125,14 @@ def blocks_circuit(code, top):
         "vy3 y3 0 dc {vdd/2} ac 0",
         "vy1 y1 0 dc {vdd/2} ac 0",
         "vy2 y2 0 dc {vdd/2} ac 0",
-        "x3 vdd 0 ib3 ten y3 x3 x3 zc3 bp3 zt3 pelif_docciii",
-        "x1 vdd 0 ib1 y1 x1 x1 zf1 zo1 pelif_doccii",
-        "x2 vdd 0 ib2 y2 x2 x2 zf2 zo2 pelif_doccii2",
+        "x3 vdd 0 ib3 ten aen y3 x3 x3 zc3 bp3 zt3 za3 zd pelif_docciii",
+        "x1 vdd 0 ib1 aen y1 x1 x1 zf1 zo1 za1 zd pelif_doccii",
+        "x2 vdd 0 ib2 aen y2 x2 x2 zf2 zo2 za2 zd pelif_doccii2",
+        "* za steered to the dump, as with aen low in the filter",
+        "vzd zd mid 0",
+        "rza3 za3 mid 1k",
+        "rza1 za1 mid 1k",
+        "rza2 za2 mid 1k",
     ]
     lines += [f"v{pin} {pin} mid dc 0 ac 0" for pin in ("zc3", "bp3", "zf1", "zo1", "zf2", "zo2")]
     lines += [
@@ -357,11 +364,14 @@ def compile_model(folder):
 
 # Model runs
 
-WRAPPER = """.subckt pelif_filter_model vdd vss vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc
+WRAPPER = """.subckt pelif_filter_model vdd vss vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc
 nbiquad vdd vss in lp bp hp qsel trim3 trim2 trim1 trim0 {model}
 * pins the model leaves out
 riref iref vss 100k
 rosc osc vss 1meg
+rntch ntch vss 1meg
+rap ap vss 1meg
+raen aen vss 1meg
 .ends pelif_filter_model"""
 
 

@@ -1,4 +1,4 @@
-"""AC figures: band-pass peak, response error against the ideal biquad, gain."""
+"""AC figures: band-pass peak, notch, all-pass, response error against the ideal biquad, gain."""
 
 import math
 from typing import NamedTuple
@@ -21,6 +21,23 @@ class ResponseError(NamedTuple):
     error_db: float
     point: str
     errors_db: dict
+
+
+class Notch(NamedTuple):
+    depth_db: float
+    f_min: float
+
+
+class Deviation(NamedTuple):
+    worst_db: float
+    f_worst: float
+    min_db: float
+    max_db: float
+
+
+class Balance(NamedTuple):
+    gain_error_pct: float
+    phase_deg: float
 
 
 def ideal_biquad(f, f0, q):
@@ -79,6 +96,70 @@ def freq_error_pct(f_meas, f_ref):
     f_meas = as_scalar(f_meas, "f_meas")
     f_ref = as_scalar(f_ref, "f_ref", positive=True)
     return 100.0 * abs(f_meas - f_ref) / f_ref
+
+
+def notch_depth(f, h, f_ref):
+    """(depth_db, f_min): |h| at f_ref over |h| at the notch minimum, in dB."""
+    f, db = _sweep(f, h, "h")
+    ref_db = _interpolate_db(f, db, as_scalar(f_ref, "f_ref", positive=True), "h")
+
+    k = int(np.argmin(db))
+    if k == 0 or k == f.size - 1:
+        raise MeasurementError(
+            f"notch minimum at the {'first' if k == 0 else 'last'} sample "
+            f"({f[k]:.6g} Hz), so it is not inside the sweep")
+    x_min, top = _vertex(np.log10(f[k - 1:k + 2]), -db[k - 1:k + 2])
+    return Notch(ref_db + top, float(10.0 ** x_min))
+
+
+def allpass_deviation_db(f, h, f_lo, f_hi):
+    """(worst_db, f_worst, min_db, max_db) of |h| against 0 dB from f_lo to f_hi.
+
+    worst_db keeps its sign. The band edges are interpolated, so they count
+    even when they fall between samples.
+    """
+    f, db = _sweep(f, h, "h")
+    f_lo = as_scalar(f_lo, "f_lo", positive=True)
+    f_hi = as_scalar(f_hi, "f_hi", positive=True)
+    if f_lo >= f_hi:
+        raise MeasurementError(f"band from {f_lo:.6g} Hz to {f_hi:.6g} Hz is empty or reversed")
+    edges_db = [_interpolate_db(f, db, f_lo, "h"), _interpolate_db(f, db, f_hi, "h")]
+
+    inside = (f >= f_lo) & (f <= f_hi)
+    if np.count_nonzero(inside) < 3:
+        raise MeasurementError(f"{np.count_nonzero(inside)} samples from {f_lo:.6g} Hz "
+                               f"to {f_hi:.6g} Hz, at least 3 are needed")
+    band_f = np.concatenate(([f_lo], f[inside], [f_hi]))
+    band_db = np.concatenate(([edges_db[0]], db[inside], [edges_db[1]]))
+
+    k = int(np.argmax(np.abs(band_db)))
+    return Deviation(float(band_db[k]), float(band_f[k]),
+                     float(band_db.min()), float(band_db.max()))
+
+
+def phase_deg_at(f, h, f_at):
+    """Phase of complex h at f_at in degrees, unwrapped from the first sample."""
+    f, _ = _sweep(f, h, "h")
+    phase = _unwrapped_phase(h, "h")
+    return _interpolate_phase(f, phase, as_scalar(f_at, "f_at", positive=True), "h")
+
+
+def balance_at(f, a, b, f_at):
+    """(gain_error_pct, phase_deg) of a against -b at f_at.
+
+    For two outputs that should be equal and opposite there, such as LP and
+    HP at f0. gain_error_pct is 100 (|a|/|b| - 1) and phase_deg the angle of
+    a / (-b), in (-180, 180].
+    """
+    f_at = as_scalar(f_at, "f_at", positive=True)
+    f, a_db = _sweep(f, a, "a")
+    _, b_db = _sweep(f, b, "b")
+    a_phase = _interpolate_phase(f, _unwrapped_phase(a, "a"), f_at, "a")
+    b_phase = _interpolate_phase(f, _unwrapped_phase(b, "b"), f_at, "b")
+
+    ratio_db = _interpolate_db(f, a_db, f_at, "a") - _interpolate_db(f, b_db, f_at, "b")
+    angle = a_phase - b_phase - 180.0
+    return Balance(100.0 * (10.0 ** (ratio_db / 20.0) - 1.0), 180.0 - (180.0 - angle) % 360.0)
 
 
 # Helpers
@@ -159,3 +240,25 @@ def _interpolate_db(f, db, f_at, name):
                 weight *= (x_at - xs[j]) / (xs[i] - xs[j])
         value += weight * ys[i]
     return float(value)
+
+
+def _unwrapped_phase(h, name):
+    # h has already been through _sweep, so only its type is checked here.
+    h = np.asarray(h)
+    if not np.iscomplexobj(h):
+        raise MeasurementError(f"{name} is real (magnitude only), so it has no phase")
+    phase = np.unwrap(np.angle(h))
+
+    # np.angle gives -pi for a negative real part with an imaginary part of
+    # -0.0, so the start is moved into (-pi, pi].
+    if phase[0] <= -math.pi:
+        phase += 2.0 * math.pi
+    return np.degrees(phase)
+
+
+def _interpolate_phase(f, phase, f_at, name):
+    tolerance = 1e-9 * f_at
+    if f_at < f[0] - tolerance or f_at > f[-1] + tolerance:
+        raise MeasurementError(
+            f"{name}: {f_at:.6g} Hz lies outside the sweep ({f[0]:.6g} to {f[-1]:.6g} Hz)")
+    return float(np.interp(math.log10(f_at), np.log10(f), phase))

@@ -14,6 +14,7 @@ from pelif import (
     read_table,
     response_error_db,
 )
+from pelif.response import allpass_deviation_db, balance_at, notch_depth, phase_deg_at
 
 CASES = Path(__file__).resolve().parent / "cases"
 F0 = 2.0e6
@@ -272,3 +273,294 @@ def test_freq_error_pct_either_sign():
 def test_freq_error_pct_bad_input_raises(f_meas, f_ref):
     with pytest.raises(MeasurementError):
         freq_error_pct(f_meas, f_ref)
+
+
+# Notch depth
+
+def notch(f, q):
+    lp, _, hp = ideal_biquad(f, F0, q)
+    return lp + hp
+
+
+def allpass(f, q):
+    lp, bp, hp = ideal_biquad(f, F0, q)
+    return lp - bp + hp
+
+
+@pytest.mark.parametrize("q", [1.0, 2.0])
+def test_notch_depth_of_the_ideal_notch(q):
+    f = sweep(1000)
+    h = notch(f, q)
+    k = int(np.argmin(np.abs(h)))
+    sampled = db(notch(np.array([F0 / 10.0]), q)[0]) - db(h[k])
+
+    depth, f_min = notch_depth(f, h, F0 / 10.0)
+
+    # An exact zero makes |h| grow as |f - f0|, so the dB curve has a cusp
+    # and the parabola through the lowest three samples overshoots it. For a
+    # cusp the vertex lies between 0 and 1.19 dB beyond the lowest sample
+    # (the most when f0 falls halfway between two samples).
+    assert math.isfinite(depth) and depth > 40.0
+    assert sampled - 0.01 <= depth <= sampled + 1.2
+    assert f_min == pytest.approx(F0, rel=2.5e-3)
+
+
+@pytest.mark.parametrize("q", [1.0, 2.0])
+def test_notch_depth_with_a_residual(q):
+    # With c BP added the minimum is exactly c at f0. That notch is only
+    # about c / (2 Q) wide, so the sweep is dense enough to put several
+    # samples across it.
+    residual = 0.03
+    f = sweep(1000)
+    _, bp, _ = ideal_biquad(f, F0, q)
+    lp_ref, bp_ref, hp_ref = ideal_biquad(np.array([F0 / 10.0]), F0, q)
+    expected = db(lp_ref[0] + hp_ref[0] + residual * bp_ref[0]) - db(residual)
+
+    depth, f_min = notch_depth(f, notch(f, q) + residual * bp, F0 / 10.0)
+
+    assert depth == pytest.approx(expected, abs=0.1)
+    assert f_min == pytest.approx(F0, rel=1e-3)
+
+
+def test_notch_depth_from_magnitude_and_scaled_gain():
+    f = sweep(1000)
+    _, bp, _ = ideal_biquad(f, F0, 1.0)
+    h = notch(f, 1.0) + 0.03 * bp
+
+    assert notch_depth(f, 0.5 * np.abs(h), F0 / 10.0).depth_db == pytest.approx(
+        notch_depth(f, h, F0 / 10.0).depth_db, abs=1e-9)
+
+
+def test_notch_depth_bad_input_raises():
+    f = sweep(200)
+    h = notch(f, 1.0)
+
+    with pytest.raises(MeasurementError, match="at least"):
+        notch_depth(f[255:263], h[255:263], F0)
+    with pytest.raises(MeasurementError, match="increasing"):
+        notch_depth(f[::-1], h[::-1], F0 / 10.0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        notch_depth(f, np.where(f > F0, np.nan, h), F0 / 10.0)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        notch_depth(f, h[:-1], F0 / 10.0)
+    with pytest.raises(MeasurementError, match="f_ref"):
+        notch_depth(f, h, float("nan"))
+
+
+def test_notch_depth_minimum_at_the_end_raises():
+    f = sweep(200)
+    h = notch(f, 2.0)
+
+    with pytest.raises(MeasurementError, match="last sample"):
+        notch_depth(f[f < 1.8e6], h[f < 1.8e6], F0 / 10.0)
+    with pytest.raises(MeasurementError, match="first sample"):
+        notch_depth(f[f > 2.2e6], h[f > 2.2e6], 1.0e7)
+
+
+def test_notch_depth_reference_outside_or_dead_raises():
+    f = sweep(200)
+    h = notch(f, 1.0)
+
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        notch_depth(f, h, 5.0e4)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        notch_depth(f, h, 1.0e8)
+
+    # A sample that lands on the ideal zero has no dB value.
+    with pytest.raises(MeasurementError, match="zero"):
+        notch_depth(f, np.where(np.abs(f - F0) == np.abs(f - F0).min(), 0.0, h), F0 / 10.0)
+
+
+# All-pass deviation
+
+@pytest.mark.parametrize("q", [1.0, 2.0])
+def test_allpass_deviation_of_the_ideal_and_a_gain_error(q):
+    f = sweep()
+
+    flat = allpass_deviation_db(f, allpass(f, q), F0 / 10.0, 10.0 * F0)
+    assert abs(flat.worst_db) < 1e-9
+    assert flat.min_db <= flat.worst_db <= flat.max_db
+
+    high = allpass_deviation_db(f, 1.05 * allpass(f, q), F0 / 10.0, 10.0 * F0)
+    assert high.worst_db == pytest.approx(20.0 * math.log10(1.05), abs=0.01)
+
+    low = allpass_deviation_db(f, 0.95 * allpass(f, q), F0 / 10.0, 10.0 * F0)
+    assert low.worst_db == pytest.approx(20.0 * math.log10(0.95), abs=0.01)
+    assert low.max_db == pytest.approx(low.min_db, abs=1e-9)
+
+
+def test_allpass_deviation_counts_the_band_edge():
+    # The error rises with frequency, so the worst point is the upper edge,
+    # which lies between two samples.
+    f = sweep()
+    _, _, hp = ideal_biquad(f, F0, 1.0)
+    f_hi = 4.321e6
+    expected = db(1.0 + 0.1 * ideal_biquad(np.array([f_hi]), F0, 1.0)[2][0])
+    assert not np.any(f == f_hi)
+
+    deviation = allpass_deviation_db(f, allpass(f, 1.0) * (1.0 + 0.1 * hp), 1.0e6, f_hi)
+
+    assert deviation.f_worst == f_hi
+    assert deviation.worst_db == pytest.approx(expected, abs=0.005)
+    assert deviation.worst_db > db(1.0 + 0.1 * hp[f <= f_hi][-1])
+
+
+def test_allpass_deviation_keeps_the_sign_of_the_worst():
+    # A 0.6 dB dip at f0 on a slope of 0.2 dB a decade through 0 dB at f0,
+    # so the band ends near -0.2 dB and +0.2 dB and the dip is the worst.
+    f = sweep(200)
+    _, bp, _ = ideal_biquad(f, F0, 2.0)
+    error_db = -0.6 * np.abs(bp) ** 2 + 0.2 * np.log10(f / F0)
+    h = allpass(f, 2.0) * 10.0 ** (error_db / 20.0)
+
+    deviation = allpass_deviation_db(f, h, F0 / 10.0, 10.0 * F0)
+
+    assert deviation.worst_db == pytest.approx(-0.6, abs=0.01)
+    assert deviation.f_worst == pytest.approx(F0, rel=0.02)
+    assert deviation.min_db == deviation.worst_db
+    assert deviation.max_db == pytest.approx(0.2, abs=0.01)
+
+
+def test_allpass_deviation_bad_band_raises():
+    f = sweep()
+    h = allpass(f, 1.0)
+
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        allpass_deviation_db(f, h, 5.0e4, F0)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        allpass_deviation_db(f, h, F0, 1.0e8)
+    with pytest.raises(MeasurementError, match="reversed"):
+        allpass_deviation_db(f, h, 10.0 * F0, F0 / 10.0)
+    with pytest.raises(MeasurementError, match="at least 3"):
+        allpass_deviation_db(f, h, F0, 1.05 * F0)
+    with pytest.raises(MeasurementError, match="f_lo"):
+        allpass_deviation_db(f, h, -1.0, F0)
+
+
+def test_allpass_deviation_bad_input_raises():
+    f = sweep()
+    h = allpass(f, 1.0)
+
+    with pytest.raises(MeasurementError, match="at least"):
+        allpass_deviation_db(f[60:68], h[60:68], f[61], f[66])
+    with pytest.raises(MeasurementError, match="increasing"):
+        allpass_deviation_db(f[::-1], h[::-1], F0 / 10.0, 10.0 * F0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        allpass_deviation_db(f, np.where(f > F0, np.nan, h), F0 / 10.0, 10.0 * F0)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        allpass_deviation_db(f, h[:-1], F0 / 10.0, 10.0 * F0)
+    with pytest.raises(MeasurementError, match="zero"):
+        allpass_deviation_db(f, np.where(f > F0, 0.0, h), F0 / 10.0, 10.0 * F0)
+
+
+# Phase
+
+@pytest.mark.parametrize("q", [1.0, 2.0])
+def test_allpass_phase_at_f0(q):
+    f = sweep()
+    h = allpass(f, q)
+
+    assert abs(phase_deg_at(f, h, f[0])) < 10.0
+    assert phase_deg_at(f, h, F0) == pytest.approx(-180.0, abs=0.5)
+    assert phase_deg_at(f, h, f[-1]) == pytest.approx(-360.0, abs=10.0)
+
+
+@pytest.mark.parametrize("q", [1.0, 2.0])
+def test_negated_allpass_phase_starts_near_180(q):
+    # -AP starts just below +180 deg, inside (-180, 180], and falls by 180
+    # deg to f0, so it reads 0 there and never 360.
+    f = sweep()
+    h = -allpass(f, q)
+
+    assert 170.0 < phase_deg_at(f, h, f[0]) <= 180.0
+    assert phase_deg_at(f, h, F0) == pytest.approx(0.0, abs=0.5)
+
+
+def test_phase_first_sample_on_the_negative_real_axis():
+    # np.angle gives -180 deg for -1 - 0j, which is read as +180 deg.
+    f = sweep()
+    h = np.full(f.size, complex(-1.0, -0.0))
+
+    assert phase_deg_at(f, h, F0) == pytest.approx(180.0)
+
+
+def test_phase_deg_at_bad_input_raises():
+    f = sweep()
+    h = allpass(f, 1.0)
+
+    with pytest.raises(MeasurementError, match="no phase"):
+        phase_deg_at(f, np.abs(h), F0)
+    with pytest.raises(MeasurementError, match="no phase"):
+        phase_deg_at(f, h.real, F0)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        phase_deg_at(f, h, 5.0e4)
+    with pytest.raises(MeasurementError, match="at least"):
+        phase_deg_at(f[60:68], h[60:68], f[64])
+    with pytest.raises(MeasurementError, match="increasing"):
+        phase_deg_at(f[::-1], h[::-1], F0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        phase_deg_at(f, np.where(f > F0, np.nan, h), F0)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        phase_deg_at(f, h[:-1], F0)
+    with pytest.raises(MeasurementError, match="zero"):
+        phase_deg_at(f, np.where(f > F0, 0.0, h), F0)
+
+
+# LP and HP balance
+
+@pytest.mark.parametrize("q", [1.0, 2.0])
+def test_balance_of_the_ideal_lp_and_hp(q):
+    f = sweep()
+    lp, _, hp = ideal_biquad(f, F0, q)
+
+    balance = balance_at(f, lp, hp, F0)
+    assert balance.gain_error_pct == pytest.approx(0.0, abs=1e-6)
+    assert balance.phase_deg == pytest.approx(0.0, abs=1e-6)
+
+    skewed = balance_at(f, 1.02 * np.exp(1j * math.radians(0.5)) * lp, hp, F0)
+    assert skewed.gain_error_pct == pytest.approx(2.0, abs=1e-3)
+    assert skewed.phase_deg == pytest.approx(0.5, abs=1e-3)
+
+
+def test_balance_of_same_sign_outputs_is_180():
+    f = sweep()
+    lp, _, hp = ideal_biquad(f, F0, 1.0)
+
+    assert balance_at(f, lp, -hp, F0).phase_deg == pytest.approx(180.0)
+    assert balance_at(f, -lp, hp, F0).phase_deg == pytest.approx(180.0)
+
+
+def test_balance_with_an_extra_pole():
+    # A pole at 3 f0 on HP alone, so neither magnitude nor phase of the two
+    # outputs are exact mirror images and the interpolation is exercised.
+    f = sweep(200)
+    lp, _, hp = ideal_biquad(f, F0, 2.0)
+    pole = 1.0 / (1.0 + 1j * f / (3.0 * F0))
+    ratio = 1.0 + 1j / 3.0
+
+    gain_error_pct, phase_deg = balance_at(f, lp, hp * pole, F0)
+
+    assert gain_error_pct == pytest.approx(100.0 * (abs(ratio) - 1.0), abs=0.01)
+    assert phase_deg == pytest.approx(math.degrees(np.angle(ratio)), abs=0.05)
+
+
+def test_balance_at_bad_input_raises():
+    f = sweep()
+    lp, _, hp = ideal_biquad(f, F0, 1.0)
+
+    with pytest.raises(MeasurementError, match="no phase"):
+        balance_at(f, np.abs(lp), hp, F0)
+    with pytest.raises(MeasurementError, match="no phase"):
+        balance_at(f, lp, hp.imag, F0)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        balance_at(f, lp, hp, 1.0e8)
+    with pytest.raises(MeasurementError, match="at least"):
+        balance_at(f[60:68], lp[60:68], hp[60:68], f[64])
+    with pytest.raises(MeasurementError, match="increasing"):
+        balance_at(f[::-1], lp[::-1], hp[::-1], F0)
+    with pytest.raises(MeasurementError, match="NaN"):
+        balance_at(f, lp, np.where(f > F0, np.nan, hp), F0)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        balance_at(f, lp, hp[:-1], F0)
+    with pytest.raises(MeasurementError, match="zero"):
+        balance_at(f, np.where(f > F0, 0.0, lp), hp, F0)

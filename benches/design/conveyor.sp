@@ -14,16 +14,19 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vten ten 0 0
+* za steered to its own pin, held at mid-supply like the output copies
+vaen aen 0 {vdd}
 
 * y of each conveyor driven alone, z outputs held at mid-supply
-xbias vdd 0 iref ib3 ib1 ib2 ibt vag vag pelif_bias
+xbias vdd 0 iref ib3 ib1 ib2 ibt iba vag vag pelif_bias
 rtp ibt 0 50k
+rta iba 0 50k
 vy3 y3 0 dc {vdd/2} ac 0
 vy1 y1 0 dc {vdd/2} ac 0
 vy2 y2 0 dc {vdd/2} ac 0
-x3 vdd 0 ib3 ten y3 x3 x3 zc3 bp3 zt3 pelif_docciii
-x1 vdd 0 ib1 y1 x1 x1 zf1 zo1 pelif_doccii
-x2 vdd 0 ib2 y2 x2 x2 zf2 zo2 pelif_doccii2
+x3 vdd 0 ib3 ten aen y3 x3 x3 zc3 bp3 zt3 za3 zd pelif_docciii
+x1 vdd 0 ib1 aen y1 x1 x1 zf1 zo1 za1 zd pelif_doccii
+x2 vdd 0 ib2 aen y2 x2 x2 zf2 zo2 za2 zd pelif_doccii2
 vzc3 zc3 mid 0
 vbp3 bp3 mid 0
 vzt3 zt3 mid 0
@@ -31,6 +34,10 @@ vzf1 zf1 mid 0
 vzo1 zo1 mid 0
 vzf2 zf2 mid 0
 vzo2 zo2 mid 0
+vza3 za3 mid 0
+vza1 za1 mid 0
+vza2 za2 mid 0
+vzd zd mid 0
 
 * real x loads: the resistor pair and the x half of the C2 bank
 vl3 x3 l3 0
@@ -75,6 +82,12 @@ foreach q 0 1
     let ph_zo1 = 180/pi*cph(i(vzo1)/y1load)
     let ph_zf2 = 180/pi*cph(-i(vzf2)/y2load)
     let ph_zo2 = 180/pi*cph(i(vzo2)/(4*y2load))
+    let za3_pct = 100*(mag(i(vza3)/i(vbp3)) - 1)
+    let za3_deg = 180/pi*cph(i(vza3)/i(vbp3))
+    let za1_pct = 100*(mag(i(vza1)/i(vzo1)) - 1)
+    let za1_deg = 180/pi*cph(i(vza1)/i(vzo1))
+    let za2_pct = 100*(mag(i(vza2)/i(vzo2)) - 1)
+    let za2_deg = 180/pi*cph(i(vza2)/i(vzo2))
     let g_zc3 = mag(i(vzc3)/y3load)
     let g_zf1 = mag(i(vzf1)/y1load)
     let g_zf2 = mag(i(vzf2)/y2load)
@@ -88,6 +101,7 @@ foreach q 0 1
     let net = inductor - capacitor
     echo "q$q code$code: phase_deg zc3 $&ph_zc3 bp3 $&ph_bp3 y3 $&ph_y3 zf1 $&ph_zf1 zo1 $&ph_zo1 zf2 $&ph_zf2 zo2 $&ph_zo2"
     echo "q$q code$code: gain zc3 $&g_zc3 zf1 $&g_zf1 zf2 $&g_zf2 zo2 $&g_zo2 x_phase_deg x3 $&ph_x3 x1 $&ph_x1 x2 $&ph_x2"
+    echo "q$q code$code: za_against_twin_pct za3 $&za3_pct za1 $&za1_pct za2 $&za2_pct za_against_twin_deg za3 $&za3_deg za1 $&za1_deg za2 $&za2_deg"
     echo "q$q code$code: lead_deg $&lead inductor_path_deg $&inductor capacitor_path_deg $&capacitor net_deg $&net"
     echo "net_phase_deg = $&net"
   end

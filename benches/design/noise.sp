@@ -29,6 +29,8 @@ rtrim1 trim1s trim1 1k
 rtrim0 trim0s trim0 1k
 vten tens 0 0
 rten tens ten 1k
+vaen aens 0 0
+raen aens aen 1k
 
 * loads
 * LP sees 1 kOhm to mid-supply as a noiseless conductance, so only the
@@ -39,11 +41,15 @@ glp lpo mid lpo mid 1m
 hlp nlp 0 vlp 1
 vbp bp bpo 0
 vhp hp hpo 0
+vntch ntch ntcho 0
+vap ap apo 0
 rbp bpo mid 1k
 rhp hpo mid 1k
+rntch ntcho mid 1k
+rap apo mid 1k
 cosc osc 0 10f
 
-xf vdd 0 vddd iref in lp bp hp qsel trim3 trim2 trim1 trim0 ten osc pelif_filter
+xf vdd 0 vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc pelif_filter
 
 * rppd reference: one 20 kOhm unit as in pelif_rq, and the absolute temperature
 ichk 0 nchk dc 0 ac 1

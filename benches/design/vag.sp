@@ -5,7 +5,8 @@ vsup vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 cref iref 0 1p
-xclosed vdd 0 iref ib3 ib1 ib2 ibt vag vag pelif_bias
+xclosed vdd 0 iref ib3 ib1 ib2 ibt iba vag vag pelif_bias
+vla iba 0 0.8
 vl3 ib3 0 0.8
 vl1 ib1 0 0.8
 vl2 ib2 0 0.8
@@ -21,7 +22,8 @@ vsupo vddo 0 {vdd}
 irefo 0 irefo 10u
 rrefo irefo 0 10meg
 crefo irefo 0 1p
-xopen vddo 0 irefo ib3o ib1o ib2o ibto vago vagso pelif_bias
+xopen vddo 0 irefo ib3o ib1o ib2o ibto ibao vago vagso pelif_bias
+vlao ibao 0 0.8
 vl3o ib3o 0 0.8
 vl1o ib1o 0 0.8
 vl2o ib2o 0 0.8
@@ -38,7 +40,8 @@ vsupr vddr 0 pwl(0 0 10u {vdd})
 irefr 0 irefr 10u
 rrefr irefr 0 10meg
 crefr irefr 0 1p
-xramp vddr 0 irefr ib3r ib1r ib2r ibtr vagr vagr pelif_bias
+xramp vddr 0 irefr ib3r ib1r ib2r ibtr ibar vagr vagr pelif_bias
+vlar ibar 0 0.8
 vm3 ib3r nd3 0
 xnd3 nd3 nd3 0 0 sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vm1 ib1r nd1 0
