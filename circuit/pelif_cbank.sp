@@ -7,7 +7,7 @@
 * 0.3 pF on n_in and x2), typical trims to code 6 or 7, slow near 1 and fast near 13.
 
 * part a, three quarters
-XCA0 ca vss cap_cmim w=38.14u l=38.14u
+XCA0 ca vss cap_cmim w=37.64u l=37.64u
 XCA1 ca a0 cap_cmim w=8.31u l=8.31u        ; 0.105 pF, with b0 one step of 3.3% on the whole capacitor
 XCA2 ca a1 cap_cmim w=11.78u l=11.78u      ; 0.21 pF
 XCA3 ca a2 cap_cmim w=16.68u l=16.68u      ; 0.42 pF
@@ -18,7 +18,7 @@ XSA2 a2 trim2 vss vss sg13_hv_nmos w=24u l=0.5u ng=3 as=7.36p ad=6.16p ps=37.4u 
 XSA3 a3 trim3 vss vss sg13_hv_nmos w=48u l=0.5u ng=6 as=12.72p ad=11.52p ps=75.36u pd=51.16u
 
 * part b, one quarter
-XCB0 cb vss cap_cmim w=20.78u l=20.78u
+XCB0 cb vss cap_cmim w=21.67u l=21.67u
 XCB1 cb b0 cap_cmim w=4.78u l=4.78u        ; 0.035 pF
 XCB2 cb b1 cap_cmim w=6.78u l=6.78u        ; 0.07 pF
 XCB3 cb b2 cap_cmim w=9.61u l=9.61u        ; 0.14 pF

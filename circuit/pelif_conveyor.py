@@ -244,11 +244,11 @@ class Conveyor:
         if balance:
             self.add(cap(f"XC{tag}", f"g{out}", "vss", balance[0], balance[1]))
         if lead:
+            side, reason = lead
             self.add(
-                "* The lag of this copy would make the R2 conductance it returns look like a",
-                "* negative capacitance on n_in, which lifts HP above the band. A capacitor",
-                "* across the copy's degeneration gives it a lead that grows with frequency.",
-                cap(f"XC{tag}N", f"r{out}n", "vss", lead),
+                *(f"* {line}" for line in reason),
+                "* A capacitor across the copy's degeneration gives it a lead that grows with frequency.",
+                cap(f"XC{tag}N", f"r{out}n", "vss", side),
             )
 
     def gate_switches(self):
@@ -288,9 +288,12 @@ def docciii():
     cell.buffer()
     cell.x_stage()
     cell.plus("zc", "zc: Z+ copy into C1")
-    cell.plus("bp", "bp: Z+ copy, band-pass output")
-    cell.steered("za: twin of bp for the all-pass")
-    cell.minus("y", "y: Z- copy back into y", lead=20.0)
+    lag = (17.9, "0.48 pF: pole near 55 MHz with the cascode's gm, BP lags as LP and HP do at f0")
+    cell.plus("bp", "bp: Z+ copy, band-pass output", lag=lag)
+    cell.steered("za: twin of bp for the all-pass", lag=lag)
+    cell.minus("y", "y: Z- copy back into y", lead=(20.0, (
+        "The lag of this copy would make the R2 conductance it returns look like a",
+        "negative capacitance on n_in, which lifts HP above the band.")))
     cell.gate_switches()
     cell.plus("zt", "zt: Z+ test copy", gated=True)
     return cell
@@ -303,8 +306,9 @@ def doccii():
     cell.bias()
     cell.buffer()
     cell.x_stage()
-    cell.plus("zo", "zo: Z+ copy")
-    cell.steered("za: twin of zo for the notch and all-pass")
+    lag = (29.4, "1.3 pF: pole near 21 MHz with the cascode's gm, LP lags as HP does at f0")
+    cell.plus("zo", "zo: Z+ copy", lag=lag)
+    cell.steered("za: twin of zo for the notch and all-pass", lag=lag)
     cell.minus("zf", "zf: Z- copy")
     return cell
 
@@ -313,13 +317,16 @@ def doccii2():
     cell = Conveyor("pelif_doccii2", "DOCCII driving the x part of C2, with a Z- copy and a Z+ copy of gain 4 (DOCCII2)",
                     "vdd vss ib aen y x xs zf zo za zd", x_units=3, sink_units=4, link_units=3,
                     follower=(200.0, 8, "0.6 mS, x pole with 1.3 pF near 70 MHz"),
-                    p_resistor=38.0, n_resistor=57.4, copy_units=1, feedforward=36.0)
+                    p_resistor=38.0, n_resistor=57.4, copy_units=1, feedforward=36.0,
+                    balance=(11.0, "0.19 pF: the feedforward alone lifts x over y by 8% near 15 MHz, and HP with it"))
     cell.bias()
     cell.buffer()
     cell.x_stage()
     cell.plus("zo", "zo: Z+ copy of gain 4, since a quarter of C2 sits on x", gain=4)
     cell.steered("za: twin of zo for the notch and all-pass", gain=4)
-    cell.minus("zf", "zf: Z- copy")
+    cell.minus("zf", "zf: Z- copy", lead=(17.0, (
+        "The lag of this copy shrinks the part of C2 that n_in sees as the frequency",
+        "rises, and HP, which copies the whole of it, grows above f0.")))
     return cell
 
 

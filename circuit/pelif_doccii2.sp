@@ -47,6 +47,7 @@ XMNB vg oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 * loop bandwidth, but feeds y forward to the follower gate, so x tracks y in
 * phase far above the loop's own crossover.
 XCF y vg cap_cmim w=36u l=36u
+XCC vg vss cap_cmim w=11u l=11u    ; 0.19 pF: the feedforward alone lifts x over y by 8% near 15 MHz, and HP with it
 
 * x stage: p follower, well on x, folded into the p sense diode
 XMPS xis vbp vdd vdd sg13_hv_pmos w=72u l=6u ng=6 as=22.08p ad=20.88p ps=99.68u pd=75.48u    ; 30 uA into x
@@ -103,6 +104,10 @@ XMNZF nzf gzf rzfn vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 XMNZFC zf vbnc nzf vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMPZFKC zf vbpc kzf kzf sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPZFK kzf vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u pd=25.16u    ; cancels the standing 10 uA
+* The lag of this copy shrinks the part of C2 that n_in sees as the frequency
+* rises, and HP, which copies the whole of it, grows above f0.
+* A capacitor across the copy's degeneration gives it a lead that grows with frequency.
+XCZFN rzfn vss cap_cmim w=17u l=17u
 
 * estimated wire loads
 CW1 aenb vss 5f

@@ -71,12 +71,14 @@ XMPBP pbp s rbp vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9
 XMPBPC bp vbpc pbp pbp sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNBPC bp vbnc nbp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNBP nbp vbn vss vss sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u    ; cancels the standing 20 uA
+XCBP pbp vdd cap_cmim w=17.9u l=17.9u    ; 0.48 pF: pole near 55 MHz with the cascode's gm, BP lags as LP and HP do at f0
 
 * za: twin of bp for the all-pass
 XRZA vdd rza vss rppd w=1u l=47.8u b=0
 XMPZA pza s rza vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9.16u
 XMPZAC za vbpca pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMPZDC zd vbpcd pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
+XCZA pza vdd cap_cmim w=17.9u l=17.9u    ; 0.48 pF: pole near 55 MHz with the cascode's gm, BP lags as LP and HP do at f0
 
 * za steering: aen high to za, low to zd
 XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -99,8 +101,8 @@ XMNYC y vbnc ny vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd
 XMPYKC y vbpc ky ky sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMPYK ky vbp vdd vdd sg13_hv_pmos w=48u l=6u ng=4 as=15.12p ad=13.92p ps=74.52u pd=50.32u    ; cancels the standing 20 uA
 * The lag of this copy would make the R2 conductance it returns look like a
-* negative capacitance on n_in, which lifts HP above the band. A capacitor
-* across the copy's degeneration gives it a lead that grows with frequency.
+* negative capacitance on n_in, which lifts HP above the band.
+* A capacitor across the copy's degeneration gives it a lead that grows with frequency.
 XCYN ryn vss cap_cmim w=20u l=20u
 
 * zt cascodes shut off unless ten is high

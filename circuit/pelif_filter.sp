@@ -21,7 +21,7 @@ xc2 in x2 vss trim3 trim2 trim1 trim0 pelif_cbank
 * capacitor path, and the difference would take damping off n_in. A resistor
 * in series with C1 gives n1 a lead of w*Rl*C1, which grows with frequency as
 * the copies' lag does.
-xrl n1 n1c vss rppd w=2u l=11.27u b=0    ; 1.5 kOhm
+xrl n1 n1c vss rppd w=2u l=15.0u b=0    ; 2.0 kOhm
 
 * test path
 xtp vdd vss vddd ibt ten zt in osc pelif_testpath

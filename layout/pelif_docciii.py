@@ -22,7 +22,7 @@ GDS = ROOT / "build" / "layout" / f"{CELL}.gds"
 # cascodes and the sense diode, so y, vg, fd and s stay within a few rows.
 ROWS = [
     ("caps", "cap", [
-        "XCF", "XCYN", "XCD1", "XCD3", "XCD2", "XCD5", "XCD4",
+        "XCF", "XCYN", "XCD1", "XCD3", "XCD2", "XCD5", "XCD4", "XCBP", "XCZA",
     ]),
     ("buffer", "p", [
         "NTAP:tail", "DUMMY:tail", "XMPA", "XMPB", "XMPB", "XMPA", "XMPA", "XMPB", "XMPB", "XMPA",
@@ -48,18 +48,20 @@ ROWS = [
     ]),
     ("ncascode", "n", [
         "XMFC", "XMNYC", "DUMMY", "XMNYD", "XMNY", "XMNY", "XMNYD", "DUMMY", "XMNYDC", "XMNLC", "XMNCD",
-        "XMNZCC", "XMNBPC", "XMNZTC", "XMTS1", "XMTS2", "XMIT1",
+        "XMNZCC", "XMNBPC", "XMNZTC", "XMTS1", "XMTS2", "XMIT1", "XMIA1",
     ]),
     ("pcascode", "p", [
         "NTAP:sd", "XMPDC", "NTAP:ky", "XMPYKC", "NTAP:py", "XMPYC", "NTAP:p0", "XMP0C", "NTAP:pl", "XMPLC",
-        "NTAP:rpc", "XMPCD", "NTAP:pzc", "XMPZCC", "NTAP:pbp", "XMPBPC", "NTAP:pzt", "XMPZTC",
+        "NTAP:rpc", "XMPCD", "NTAP:pzc", "XMPZCC", "NTAP:pbp", "XMPBPC", "NTAP:pza", "XMPZAC", "XMPZDC",
+        "NTAP:pzt", "XMPZTC",
     ]),
     ("sense", "p", [
-        "NTAP:vdd", "DUMMY:vdd", "XMPD", "XMPZC", "XMPBP", "XMPY", "XMPZT", "XMPZT", "XMPY", "XMPBP",
-        "XMPZC", "XMPD", "DUMMY:vdd", "NTAP:vdd", "XMTS3", "XMTS4", "XMIT2", "NTAP:vdd",
+        "NTAP:vdd", "DUMMY:vdd", "XMPD", "XMPZC", "XMPBP", "XMPZA", "XMPY", "XMPZT", "XMPZT", "XMPY",
+        "XMPZA", "XMPBP", "XMPZC", "XMPD", "DUMMY:vdd", "NTAP:vdd", "XMTS3", "XMTS4", "XMIT2", "XMAS1",
+        "XMAS2", "XMAS3", "XMAS4", "XMIA2", "NTAP:vdd",
     ]),
     ("rsense", "res", [
-        "XRD", "XRZC", "XRBP",
+        "XRD", "XRZC", "XRBP", "XRZA",
     ]),
     ("ry", "res", [
         "XRYP", "XRZT", "XRPC",
@@ -86,7 +88,7 @@ UNMATCHED = {"XMF"}
 # free beside a net that must see little coupling.
 TRACKS = {
     "caps": [
-        "vss", "vdd", "ib", "vbn", "vbnc", "vbpc", "vbp", "ryn", "", "vg", "", "y",
+        "vss", "vdd", "ib", "vbn", "vbnc", "vbpc", "vbp", "pbp", "pza", "ryn", "", "vg", "", "y",
     ],
     "buffer": [
         "vdd", "vbt", "tail", "oa", "", "vg", "", "y", "", "xs",
@@ -110,19 +112,19 @@ TRACKS = {
         "vss", "rnc", "ryd", "", "ryn",
     ],
     "ncascode": [
-        "vss", "vbn", "vbnc", "vbnct", "ten", "tenb", "nbp", "nl", "nzc", "nzt", "rnc", "ryd", "ryn", "dy",
+        "vss", "vbn", "vbnc", "vbnct", "ten", "tenb", "aen", "aenb", "nbp", "nl", "nzc", "nzt", "rnc", "ryd", "ryn", "dy",
         "ny", "gy", "bp", "zt", "zc", "", "y", "", "fd", "", "s",
     ],
     "pcascode": [
-        "vbpc", "vbpct", "vbp", "vbn", "p0", "pl", "rpc", "ky", "gy", "zc", "bp", "zt", "pzc", "pbp", "pzt",
-        "py", "sd", "", "y", "", "s",
+        "vbpc", "vbpct", "vbpca", "vbpcd", "vbp", "vbn", "p0", "pl", "rpc", "ky", "gy", "zc", "bp", "za", "zd",
+        "zt", "pzc", "pbp", "pza", "pzt", "py", "sd", "", "y", "", "s",
     ],
     "sense": [
-        "vdd", "vbpc", "vbpct", "ten", "tenb", "rd", "rzc", "rbp", "ryp", "rzt", "pzc", "pbp", "pzt", "py",
-        "sd", "", "s",
+        "vdd", "vbpc", "vbpct", "vbpca", "vbpcd", "ten", "tenb", "aen", "aenb", "rd", "rzc", "rbp", "rza",
+        "ryp", "rzt", "pzc", "pbp", "pza", "pzt", "py", "sd", "", "s",
     ],
     "rsense": [
-        "vdd", "rd", "rzc", "rbp",
+        "vdd", "rd", "rzc", "rbp", "rza",
     ],
     "ry": [
         "vdd", "ryp", "rzt", "rpc",

@@ -46,6 +46,14 @@ def post_thd(folder):
         print(f"thd_q{q}_db = {thd[q]:.4g}")
 
 
+def post_thd_ntch(folder):
+    # benches/thd_ntch.sp: the notch and all-pass outputs of one run, aen high, Q = 1
+    table = read_record(folder / "thd_ntch.txt", ("ntch", "ap"), THD_START, THD_STOP)
+    thd = {name: measure.thd_db(table["time"], table[name], THD_FREQ) for name in ("ntch", "ap")}
+    print(f"thd_ntch_db = {thd['ntch']:.4g}")
+    print(f"thd_ap_db = {thd['ap']:.4g}")
+
+
 def post_power_up(folder):
     # Band per signal: voltages within 5 mV, output currents within 0.2 uA
     table = measure.read_table(folder / "power_up.txt", required=("time", "vag", "nin", "n1", "lp", "bp", "hp"))
@@ -204,7 +212,7 @@ def device_name(name):
     return name
 
 
-POSTS = {"thd": post_thd, "power_up": post_power_up, "noise": post_noise, "fullscale": post_fullscale}
+POSTS = {"thd": post_thd, "thd_ntch": post_thd_ntch, "power_up": post_power_up, "noise": post_noise, "fullscale": post_fullscale}
 
 
 def main(argv):
