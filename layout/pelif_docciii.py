@@ -56,7 +56,7 @@ ROWS = [
         "NTAP:pzt", "XMPZTC",
     ]),
     ("sense", "p", [
-        "NTAP:vdd", "DUMMY:vdd", "XMPD", "XMPZC", "XMPBP", "XMPZA", "XMPY", "XMPZT", "XMPZT", "XMPY",
+        "NTAP:vdd", "DUMMY:vdd", "XMPD", "XMPZC", "XMPBP", "XMPZA", "XMPY", "XMPZT", "NTAP:vdd", "XMPZT", "XMPY",
         "XMPZA", "XMPBP", "XMPZC", "XMPD", "DUMMY:vdd", "NTAP:vdd", "XMTS3", "XMTS4", "XMIT2", "XMAS1",
         "XMAS2", "XMAS3", "XMAS4", "XMIA2", "NTAP:vdd",
     ]),
