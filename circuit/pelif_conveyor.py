@@ -169,7 +169,7 @@ class Conveyor:
                 "diode through its cascode, as its copies"),
         )
 
-    def plus(self, out, label, gain=1, gated=False, lag=None):
+    def plus(self, out, label, gain=1, gated=False, lag=None, lead=None):
         self.group(label)
         units = self.copy_units
         tag = out.upper()
@@ -182,6 +182,9 @@ class Conveyor:
                 rppd(f"XR{tag}{suffix}", "vdd", f"r{out}{suffix.lower()}", self.p_resistor),
                 mos(f"XMP{tag}{suffix}", "p", node, "s", f"r{out}{suffix.lower()}", "vdd", **scaled(P_SIGNAL, units)),
             )
+            if lead:
+                self.add(cap(f"XCL{tag}{suffix}", f"r{out}{suffix.lower()}", "vdd", lead[0],
+                             lead[1] if index == 0 else ""))
         self.add(
             mos(f"XMP{tag}C", "p", out, pgate, node, node, P_CASCODE_W * gain * units / 2, CASCODE_L, gain * units),
             mos(f"XMN{tag}C", "n", out, ngate, f"n{out}", "vss", N_CASCODE_W * gain * units / 2, CASCODE_L,
@@ -192,7 +195,7 @@ class Conveyor:
         if lag:
             self.add(cap(f"XC{tag}", node, "vdd", lag[0], lag[1]))
 
-    def steered(self, label, gain=1, lag=None):
+    def steered(self, label, gain=1, lag=None, lead=None):
         """za: a twin of the output copy whose standing current is not cancelled,
         steered whole to za or to the dump zd, so that it keeps its bias in both states."""
         self.group(label)
@@ -203,6 +206,8 @@ class Conveyor:
                 rppd(f"XRZA{suffix}", "vdd", f"rza{suffix}", self.p_resistor),
                 mos(f"XMPZA{suffix}", "p", "pza", "s", f"rza{suffix}", "vdd", **scaled(P_SIGNAL, units)),
             )
+            if lead:
+                self.add(cap(f"XCLZA{suffix}", f"rza{suffix}", "vdd", lead[0]))
         cascode = dict(w=P_CASCODE_W * gain * units / 2, l=CASCODE_L, ng=gain * units)
         self.add(
             mos("XMPZAC", "p", "za", "vbpca", "pza", "pza", **cascode),
@@ -288,14 +293,14 @@ def docciii():
     cell.buffer()
     cell.x_stage()
     cell.plus("zc", "zc: Z+ copy into C1")
-    lag = (17.9, "0.48 pF: pole near 55 MHz with the cascode's gm, BP lags as LP and HP do at f0")
-    cell.plus("bp", "bp: Z+ copy, band-pass output", lag=lag)
-    cell.steered("za: twin of bp for the all-pass", lag=lag)
+    cell.plus("bp", "bp: Z+ copy, band-pass output")
+    cell.steered("za: twin of bp for the all-pass")
     cell.minus("y", "y: Z- copy back into y", lead=(20.0, (
         "The lag of this copy would make the R2 conductance it returns look like a",
         "negative capacitance on n_in, which lifts HP above the band.")))
     cell.gate_switches()
-    cell.plus("zt", "zt: Z+ test copy", gated=True)
+    cell.plus("zt", "zt: Z+ test copy", gated=True, lead=(
+        24.0, "0.86 pF: takes out the test path's own lag at f0, which moves the test-mode frequency"))
     return cell
 
 
@@ -306,7 +311,7 @@ def doccii():
     cell.bias()
     cell.buffer()
     cell.x_stage()
-    lag = (29.4, "1.3 pF: pole near 21 MHz with the cascode's gm, LP lags as HP does at f0")
+    lag = (27.7, "1.15 pF: pole near 24 MHz with the cascode's gm, LP lags as HP does at f0")
     cell.plus("zo", "zo: Z+ copy", lag=lag)
     cell.steered("za: twin of zo for the notch and all-pass", lag=lag)
     cell.minus("zf", "zf: Z- copy")
@@ -317,13 +322,14 @@ def doccii2():
     cell = Conveyor("pelif_doccii2", "DOCCII driving the x part of C2, with a Z- copy and a Z+ copy of gain 4 (DOCCII2)",
                     "vdd vss ib aen y x xs zf zo za zd", x_units=3, sink_units=4, link_units=3,
                     follower=(200.0, 8, "0.6 mS, x pole with 1.3 pF near 70 MHz"),
-                    p_resistor=38.0, n_resistor=57.4, copy_units=1, feedforward=36.0,
+                    p_resistor=38.0, n_resistor=57.4, copy_units=1, feedforward=48.0,
                     balance=(11.0, "0.19 pF: the feedforward alone lifts x over y by 8% near 15 MHz, and HP with it"))
     cell.bias()
     cell.buffer()
     cell.x_stage()
-    cell.plus("zo", "zo: Z+ copy of gain 4, since a quarter of C2 sits on x", gain=4)
-    cell.steered("za: twin of zo for the notch and all-pass", gain=4)
+    lead = (14.0, "0.3 pF across each degeneration: HP keeps its gain to 10 f0, where the all-pass is HP")
+    cell.plus("zo", "zo: Z+ copy of gain 4, since a quarter of C2 sits on x", gain=4, lead=lead)
+    cell.steered("za: twin of zo for the notch and all-pass", gain=4, lead=lead)
     cell.minus("zf", "zf: Z- copy", lead=(17.0, (
         "The lag of this copy shrinks the part of C2 that n_in sees as the frequency",
         "rises, and HP, which copies the whole of it, grows above f0.")))

@@ -64,14 +64,14 @@ XMPZO pzo s rzo vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9
 XMPZOC zo vbpc pzo pzo sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNZOC zo vbnc nzo vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNZO nzo vbn vss vss sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u    ; cancels the standing 20 uA
-XCZO pzo vdd cap_cmim w=29.4u l=29.4u    ; 1.3 pF: pole near 21 MHz with the cascode's gm, LP lags as HP does at f0
+XCZO pzo vdd cap_cmim w=27.7u l=27.7u    ; 1.15 pF: pole near 24 MHz with the cascode's gm, LP lags as HP does at f0
 
 * za: twin of zo for the notch and all-pass
 XRZA vdd rza vss rppd w=1u l=47.8u b=0
 XMPZA pza s rza vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9.16u
 XMPZAC za vbpca pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMPZDC zd vbpcd pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
-XCZA pza vdd cap_cmim w=29.4u l=29.4u    ; 1.3 pF: pole near 21 MHz with the cascode's gm, LP lags as HP does at f0
+XCZA pza vdd cap_cmim w=27.7u l=27.7u    ; 1.15 pF: pole near 24 MHz with the cascode's gm, LP lags as HP does at f0
 
 * za steering: aen high to za, low to zd
 XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

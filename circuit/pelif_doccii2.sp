@@ -46,7 +46,7 @@ XMNB vg oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 * Compensation sits between y and vg rather than at ground. It sets the same
 * loop bandwidth, but feeds y forward to the follower gate, so x tracks y in
 * phase far above the loop's own crossover.
-XCF y vg cap_cmim w=36u l=36u
+XCF y vg cap_cmim w=48u l=48u
 XCC vg vss cap_cmim w=11u l=11u    ; 0.19 pF: the feedforward alone lifts x over y by 8% near 15 MHz, and HP with it
 
 * x stage: p follower, well on x, folded into the p sense diode
@@ -62,12 +62,16 @@ XMPDC s vbpc sd sd sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 * zo: Z+ copy of gain 4, since a quarter of C2 sits on x
 XRZO1 vdd rzo1 vss rppd w=1u l=38u b=0
 XMPZO1 pzo s rzo1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZO1 rzo1 vdd cap_cmim w=14u l=14u    ; 0.3 pF across each degeneration: HP keeps its gain to 10 f0, where the all-pass is HP
 XRZO2 vdd rzo2 vss rppd w=1u l=38u b=0
 XMPZO2 pzo s rzo2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZO2 rzo2 vdd cap_cmim w=14u l=14u
 XRZO3 vdd rzo3 vss rppd w=1u l=38u b=0
 XMPZO3 pzo s rzo3 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZO3 rzo3 vdd cap_cmim w=14u l=14u
 XRZO4 vdd rzo4 vss rppd w=1u l=38u b=0
 XMPZO4 pzo s rzo4 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZO4 rzo4 vdd cap_cmim w=14u l=14u
 XMPZOC zo vbpc pzo pzo sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
 XMNZOC zo vbnc nzo vss sg13_hv_nmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNZO nzo vbn vss vss sg13_hv_nmos w=32u l=16u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u    ; cancels the standing 40 uA
@@ -75,12 +79,16 @@ XMNZO nzo vbn vss vss sg13_hv_nmos w=32u l=16u ng=4 as=10.08p ad=9.28p ps=50.52u
 * za: twin of zo for the notch and all-pass
 XRZA1 vdd rza1 vss rppd w=1u l=38u b=0
 XMPZA1 pza s rza1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZA1 rza1 vdd cap_cmim w=14u l=14u
 XRZA2 vdd rza2 vss rppd w=1u l=38u b=0
 XMPZA2 pza s rza2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZA2 rza2 vdd cap_cmim w=14u l=14u
 XRZA3 vdd rza3 vss rppd w=1u l=38u b=0
 XMPZA3 pza s rza3 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZA3 rza3 vdd cap_cmim w=14u l=14u
 XRZA4 vdd rza4 vss rppd w=1u l=38u b=0
 XMPZA4 pza s rza4 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCLZA4 rza4 vdd cap_cmim w=14u l=14u
 XMPZAC za vbpca pza pza sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
 XMPZDC zd vbpcd pza pza sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
 

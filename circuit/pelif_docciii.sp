@@ -71,14 +71,12 @@ XMPBP pbp s rbp vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9
 XMPBPC bp vbpc pbp pbp sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNBPC bp vbnc nbp vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNBP nbp vbn vss vss sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u    ; cancels the standing 20 uA
-XCBP pbp vdd cap_cmim w=17.9u l=17.9u    ; 0.48 pF: pole near 55 MHz with the cascode's gm, BP lags as LP and HP do at f0
 
 * za: twin of bp for the all-pass
 XRZA vdd rza vss rppd w=1u l=47.8u b=0
 XMPZA pza s rza vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9.16u
 XMPZAC za vbpca pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMPZDC zd vbpcd pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
-XCZA pza vdd cap_cmim w=17.9u l=17.9u    ; 0.48 pF: pole near 55 MHz with the cascode's gm, BP lags as LP and HP do at f0
 
 * za steering: aen high to za, low to zd
 XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,6 +114,7 @@ XMTS4 vbpct ten vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u
 * zt: Z+ test copy
 XRZT vdd rzt vss rppd w=1u l=47.8u b=0
 XMPZT pzt s rzt vdd sg13_hv_pmos w=8u l=1u ng=2 as=2.72p ad=2.32p ps=17.36u pd=9.16u
+XCLZT rzt vdd cap_cmim w=24u l=24u    ; 0.86 pF: takes out the test path's own lag at f0, which moves the test-mode frequency
 XMPZTC zt vbpct pzt pzt sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMNZTC zt vbnct nzt vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMNZT nzt vbn vss vss sg13_hv_nmos w=16u l=16u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u    ; cancels the standing 20 uA

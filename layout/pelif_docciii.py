@@ -22,7 +22,7 @@ GDS = ROOT / "build" / "layout" / f"{CELL}.gds"
 # cascodes and the sense diode, so y, vg, fd and s stay within a few rows.
 ROWS = [
     ("caps", "cap", [
-        "XCF", "XCYN", "XCD1", "XCD3", "XCD2", "XCD5", "XCD4", "XCBP", "XCZA",
+        "XCF", "XCYN", "XCD1", "XCD3", "XCD2", "XCD5", "XCD4", "XCLZT",
     ]),
     ("buffer", "p", [
         "NTAP:tail", "DUMMY:tail", "XMPA", "XMPB", "XMPB", "XMPA", "XMPA", "XMPB", "XMPB", "XMPA",
@@ -88,7 +88,7 @@ UNMATCHED = {"XMF"}
 # free beside a net that must see little coupling.
 TRACKS = {
     "caps": [
-        "vss", "vdd", "ib", "vbn", "vbnc", "vbpc", "vbp", "pbp", "pza", "ryn", "", "vg", "", "y",
+        "vss", "vdd", "ib", "vbn", "vbnc", "vbpc", "vbp", "rzt", "ryn", "", "vg", "", "y",
     ],
     "buffer": [
         "vdd", "vbt", "tail", "oa", "", "vg", "", "y", "", "xs",
