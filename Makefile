@@ -15,7 +15,7 @@ PYTHON := $(VENV)/bin/python
 READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest rules layout plots model signoff core typ corners testmode testmode_start crossings conveyor vag rq testpath noise noise_before x3_node fullscale clean
+.PHONY: test pytest rules layout plots model signoff core typ corners testmode testmode_start testmode_mismatch crossings conveyor vag rq testpath noise noise_before x3_node fullscale balance aen_toggle thd_outputs clean
 
 test: pytest rules signoff
 
@@ -99,6 +99,25 @@ noise fullscale: $(CORE_GDS) | $(READY)
 		[ $$status -eq 0 ] || exit $$status; \
 	done
 
+# notch and all-pass records, with the tables that the bench or its post
+# prints: LP against HP and the copies at every corner, aen toggled under a
+# signal at tt, THD at ntch and ap against input at slow
+balance: BENCH_CORNERS = tt slow fast
+aen_toggle: BENCH_CORNERS = tt
+thd_outputs: BENCH_CORNERS = slow
+balance aen_toggle thd_outputs: $(CORE_GDS) | $(READY)
+	@mkdir -p runs
+	@for corner in $(BENCH_CORNERS); do \
+		record=runs/$@_$$corner.txt; \
+		folder=build/design/$@/spec/$@/$$corner; \
+		echo "# make $@: signoff sim $(DESIGN) $@ --corner $$corner, extracted DOCCIII, $(STAMP)" > $$record; \
+		$(SIGNOFF) sim $(DESIGN) $@ --corner $$corner --out build/design/$@ >> $$record 2>&1; \
+		status=$$?; \
+		for log in $$folder/command.log $$folder/post.log; do [ ! -f $$log ] || cat $$log >> $$record; done; \
+		cat $$record; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
 # x3 of the drawn DOCCIII: extracted wiring and the NWell junction of its follower
 x3_node: $(CORE_GDS) | $(READY)
 	@mkdir -p runs
@@ -139,7 +158,7 @@ testmode_start: $(CORE_GDS) | $(READY)
 
 # each block's shortest bench at the crossings that CI leaves out (make -j3 crossings)
 CROSSINGS := ff_3v0_hot ss_3v0_hot ff_3v6_cold ss_bcs ff_wcs ss_3v6_cold
-CROSSING_BENCHES := conveyor vag rq testpath docciii ac
+CROSSING_BENCHES := conveyor vag rq testpath docciii ac outputs
 crossings: $(CROSSINGS:%=build/crossings/%.txt) | $(READY)
 	@mkdir -p runs
 	@{ echo "# Crossings"; echo; \
@@ -185,3 +204,12 @@ FORCE:
 
 clean:
 	rm -rf build
+
+# test mode at fast with 12 fixed-seed mismatch samples
+testmode_mismatch: $(CORE_GDS) | $(READY)
+	@mkdir -p runs
+	@record=runs/testmode_mismatch_fast.txt; \
+	echo "# make $@: signoff sim $(CONFIG) testmode --corner fast --samples 12, extracted DOCCIII, $(STAMP)" > $$record; \
+	$(SIGNOFF) sim $(CONFIG) testmode --corner fast --samples 12 --out build/design/$@ >> $$record 2>&1; \
+	status=$$?; \
+	cat $$record; exit $$status

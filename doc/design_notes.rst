@@ -329,3 +329,70 @@ squares of 5.11 um (40 fF) and 4.42 um (30 fF), and the loops read 46.9 to
 frequency error at fast from 4.0% to 4.2% and left slow at 3.2% (signoff runs
 of commits a9ffe52 and f4ec4f8 in CI), so the table's last row now reads 3.2
 and 4.2% after.
+
+LP ahead of HP at f0
+--------------------
+
+Before the notch and all-pass outputs, LP led HP by 2.4 to 3.0 degrees at the
+trimmed f0 and was 0.3 to 0.9 dB larger. A sum of the two was a notch of only
+25 to 27 dB. The lead resistor in series with C1 reaches LP, while DOCCII2's
+gain-4 copy lags. Neither output copy sits in a loop, so each can be shaped
+without moving f0 or Q. A first set of lags on the output copies (1.0 pF on
+LP, 0.48 pF on BP, at the cascode source) brought the phase within 0.1 degree
+at tt, slow and fast, but left the all-pass phase at 187 degrees and HP too
+low by a few percent (schematic runs of the ac and outputs benches on commit
+978c3e8).
+
+HP low from the n_in capacitance
+--------------------------------
+
+HP copies only the x2 quarter of C2, but n_in also carries about 0.45 pF of
+device and wire capacitance that the notch needs in HP as well. HP read 7%
+low at f0 until part b of C2 was raised by 0.057 pF (XCB0 21.67 um), which
+brings the HP quarter back to a quarter of the whole.
+
+HP rising above f0
+------------------
+
+With HP corrected at f0, it still rose to 1.03 of the ideal at 4 MHz and
+peaked near 15 MHz. Two causes were found by probing the x2 branch on a
+copy of the filter. DOCCII2's feed-forward capacitor lifts x2 over y by 8%
+near 15 MHz, and DOCCII2's Z- copy lags 5 degrees at 2 MHz, which shrinks the
+part of C2 that n_in sees as the frequency rises. A capacitor from the
+follower gate to vss (XCC) and a 0.43 pF lead across the Z- copy's
+degeneration (XCZFN) take both out.
+
+All-pass phase of 185 degrees
+-----------------------------
+
+At f0 the all-pass is the BP copy with its sign turned, so its phase there is
+180 degrees plus the common lag of the outputs. Every output copy lags about
+3 degrees at f0 on its own, and the lags added to LP and BP to match HP
+pushed ap to 185 to 187 degrees. HP also rolled off to 0.87 at 20 MHz once
+DOCCII2's feed-forward capacitor grew (next note), which took the all-pass
+0.8 dB low at 10 f0. A 0.3 pF capacitor across each of the four degeneration
+resistors of DOCCII2's HP copy (and of its za twin) now holds HP at 1.00 of
+the ideal at 20 MHz and takes 0.8 degree of its lag off at f0. LP's lag
+shrank to 1.15 pF with it, and BP needs none. The all-pass phase reads 182.6,
+181.6 and 184.0 degrees at tt, slow and fast, and its flatness -0.28 to
++0.20 dB at Q = 1 and -0.45 to -0.31 dB at Q = 2 (``signoff sim
+signoff/pelif.toml outputs``, extracted DOCCIII, commit 67b79e4).
+
+Z- loop 4.3 dB under unity
+--------------------------
+
+The loop that DOCCII2's Z- copy closes through its own y peaked at -4.3 dB
+near 6 MHz at tt. Removing either lead capacitor on n_in moved it by less
+than 1.2 dB, while the compensation of DOCCII2's follower moved it most. The
+feed-forward capacitor went from 36 to 48 um (3.5 pF), which puts the peak at
+-6.8, -6.5 and -7.3 dB at tt, slow and fast (``signoff sim
+signoff/pelif.toml stability``, extracted DOCCIII, commit 67b79e4).
+
+Latch-up spacing in the DOCCIII's sense row
+-------------------------------------------
+
+Adding the za copy to the sense row of the DOCCIII layout made its first
+well 65 um long with ties only at its ends, and the kit's LU.a rule (P+ in
+NWell within 20 um of a tie) failed once. A tie now sits between the two
+halves of the test copy, in the middle of the row, which keeps the row
+symmetric.

@@ -277,6 +277,76 @@ def bench_outputs(corner):
     report("code", choice.code)
 
 
+# |LP|/|HP| - 1 in % and the phase of LP against -HP in degrees, at each qsel
+BALANCE_BUDGETS = {0: (1.5, 0.8), 1: (2.0, 1.0)}
+
+
+def bench_balance(corner):
+    """LP against HP at the trimmed f0, and ntch and ap against the sums they copy.
+
+    LP and HP come from the ac bench's own sweeps with aen low, so the Q = 1
+    figures are those its rows judge. The copies are compared in a second
+    sweep with aen high, against lp, bp and hp of that same sweep.
+    """
+    choice = trim_search(corner)
+    figures = {}
+    for qsel, tag in ((0, ""), (1, "_q2")):
+        f, lp, bp, hp = ac_response(corner, choice.code, qsel, f"ac_q{qsel + 1}")
+        f0 = measure.bandpass_peak(f, bp).f0
+        outputs = measure.balance_at(f, lp, hp, f0)
+
+        f, out = ac_outputs(corner, choice.code, qsel, f"copies_q{qsel + 1}", aen=1,
+                            outputs=("lp", "bp", "hp", "ntch", "ap"))
+        f0_on = measure.bandpass_peak(f, out["bp"]).f0
+        notch = measure.balance_at(f, out["ntch"], out["lp"] + out["hp"], f0_on)
+        allpass = measure.balance_at(f, out["ap"], out["lp"] + out["hp"] - out["bp"], f0_on)
+
+        # At f0 the notch sum is only the residual of LP against HP, so the
+        # copies' error is also given against |LP|: |ntch + lp + hp| / |lp|.
+        pair = measure.balance_at(f, out["lp"], out["hp"], f0_on)
+        lp_over_minus_hp = (1 + pair.gain_error_pct / 100) * np.exp(1j * math.radians(pair.phase_deg))
+        ntch_over_sum = (1 + notch.gain_error_pct / 100) * np.exp(1j * math.radians(notch.phase_deg))
+
+        figures.update({
+            f"f0{tag}_hz": f0,
+            f"lp_hp_gain{tag}_pct": outputs.gain_error_pct,
+            f"lp_hp_phase{tag}_deg": outputs.phase_deg,
+            f"ntch_gain{tag}_pct": notch.gain_error_pct,
+            f"ntch_phase{tag}_deg": notch.phase_deg,
+            f"ntch_error{tag}_pct": 100 * abs(1 - 1 / lp_over_minus_hp) * abs(1 - ntch_over_sum),
+            f"ap_gain{tag}_pct": allpass.gain_error_pct,
+            f"ap_phase{tag}_deg": allpass.phase_deg,
+        })
+    for name, value in figures.items():
+        report(name, value, 7 if name.endswith("_hz") else 5)
+    report("code", choice.code)
+
+    # The table holds no " = ", which signoff would read as a figure.
+    print(f"Balance at the trimmed f0, code {choice.code}. LP and HP with aen low, the copies with aen high.")
+    print(f"  {'':<34}{'Q 1':>8}  {'budget':<12}{'Q 2':>8}  budget")
+    lines = (
+        ("|LP|/|HP| - 1 (%)", "lp_hp_gain{}_pct", 0),
+        ("LP against -HP (deg)", "lp_hp_phase{}_deg", 1),
+        ("|ntch|/|LP + HP| - 1 (%)", "ntch_gain{}_pct", None),
+        ("ntch against -(LP + HP) (deg)", "ntch_phase{}_deg", None),
+        ("|ntch + LP + HP| / |LP| (%)", "ntch_error{}_pct", None),
+        ("|ap|/|LP + HP - BP| - 1 (%)", "ap_gain{}_pct", None),
+        ("ap against -(LP + HP - BP) (deg)", "ap_phase{}_deg", None),
+    )
+    for label, name, budget in lines:
+        cells = ""
+        for qsel, tag in ((0, ""), (1, "_q2")):
+            value = figures[name.format(tag)]
+            verdict = ""
+            if budget is not None:
+                limit = BALANCE_BUDGETS[qsel][budget]
+                verdict = f"+-{limit:g} {'met' if abs(value) <= limit else 'over'}"
+            cells += f"{value:8.3f}  {verdict:<12}"
+        print(f"  {label:<34}{cells}".rstrip())
+    print("  The Q 1 budgets are the rows lp_hp_gain_match and lp_hp_phase_match, the Q 2 budgets are for the record.")
+    print("  At f0 the notch sum is only the residual of LP against HP, so its copy error is given against |LP| too.")
+
+
 def bench_testmode(corner, t_enable=2e-6, t_stop=27e-6, ten_rise=1e-9, qsel=1, hold=None, count_at=12e-6):
     """Test mode as a tester runs it: the counter starts at count_at, once the
     oscillation has settled, and the frequency comes from its count."""
@@ -356,7 +426,7 @@ def bench_testmode_small(corner):
 
 
 BENCHES = {"trim": bench_trim, "ac": bench_ac, "ac_q2": bench_ac_q2, "outputs": bench_outputs,
-           "testmode": bench_testmode,
+           "balance": bench_balance, "testmode": bench_testmode,
            "testmode_ramp": bench_testmode_ramp, "testmode_small": bench_testmode_small}
 
 

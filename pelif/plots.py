@@ -35,6 +35,52 @@ def response(table_path, out_path, title):
     plt.close(fig)
 
 
+def outputs_response(outputs_folder, output):
+    """Frequency and the complex response of ntch or ap at each Q setting, from the outputs bench.
+
+    Both pins sink their response, so the sign is turned to read as the
+    input's own, as lp, bp and hp do.
+    """
+    curves = []
+    for q, name in ((1, "outputs.txt"), (2, "outputs_q2.txt")):
+        table = measure.read_table(outputs_folder / name, required=("frequency", f"{output}_re", f"{output}_im"))
+        curves.append((q, table["frequency"], -(table[f"{output}_re"] + 1j * table[f"{output}_im"])))
+    return curves
+
+
+def notch_allpass(outputs_folder, out_folder):
+    pictures = (
+        ("ntch", "ntch_tt.png", "notch output ntch", (-60, 5), (-180, 180)),
+        ("ap", "ap_tt.png", "all-pass output ap", (-2, 2), (-450, 0)),
+    )
+    for output, file_name, label, limits, turn in pictures:
+        curves = outputs_response(outputs_folder, output)
+        fig, (magnitude, phase) = plt.subplots(2, 1, figsize=(6.0, 4.0), dpi=100, sharex=True)
+        for q, f, h in curves:
+            inside = f >= 1e5
+            magnitude.semilogx(f[inside], 20 * np.log10(np.abs(h[inside])), label=f"Q = {q}")
+            # The notch's phase steps by about 180 deg at f0, up or down as the
+            # residual falls, so it is kept wrapped; the all-pass turns through 360.
+            turned = np.unwrap(np.angle(h)) if output == "ap" else np.angle(h)
+            phase.semilogx(f[inside], np.degrees(turned)[inside])
+        if output == "ap":
+            # the all-pass rows' band, f0/10 to 10 f0
+            magnitude.fill_between([2e5, 2e7], -0.5, 0.5, color="0.9", zorder=0)
+        magnitude.set_ylim(*limits)
+        magnitude.set_ylabel("gain (dB)")
+        magnitude.legend(fontsize=8)
+        phase.set_ylim(*turn)
+        phase.set_yticks(np.arange(turn[0], turn[1] + 1, 90))
+        phase.set_ylabel("phase (deg)")
+        phase.set_xlabel("frequency (Hz)")
+        for axis in (magnitude, phase):
+            axis.grid(True, which="both", linewidth=0.3)
+        magnitude.set_title(f"Pelif {label}, typical, trimmed, aen high (signoff run)", fontsize=9)
+        fig.tight_layout()
+        fig.savefig(out_folder / file_name)
+        plt.close(fig)
+
+
 def counter_value(table):
     """The counter's count at each time point, from its twelve output bits as voltages."""
     names = [f"v(cnt_c{bit})" for bit in range(12)]
@@ -188,6 +234,7 @@ def main(argv):
     oscillation(spec / "testmode" / "tt" / "testmode.txt", spec / "testmode" / "tt" / "counter.txt",
                 out / "testmode_tt.png", "Pelif test mode and the count read from it, typical (signoff run)")
     trim_codes(spec / "trim", out / "trim_codes.png")
+    notch_allpass(spec / "outputs" / "tt", out)
     thd_amplitude(runs / "fullscale_slow.txt", runs / "model_thd_tt.txt", spec / "thd", out / "thd_amplitude.png")
     return 0
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .data import as_scalar
+from .data import as_axis, as_scalar, as_vector, same_length
 
 RAMP_END = 10e-6
 
@@ -29,6 +29,19 @@ FULLSCALE_STOP = 25e-6
 AMPLITUDES_UA = ("2.5", "5", "7.5", "10")
 FULLSCALE_THD_DB = -40.0
 SETTLED_SWING = 0.02
+
+# benches/design/thd_outputs.sp, whose runs must list the same amplitudes
+OUTPUTS_AMPLITUDES_UA = ("2.5", "5", "10", "15", "20")
+
+# benches/design/aen_toggle.sp: aen rises at TOGGLE_UP and falls at TOGGLE_DOWN
+TOGGLE_START = 25e-6
+TOGGLE_STOP = 80e-6
+TOGGLE_UP = 30e-6
+TOGGLE_DOWN = 56.25e-6
+TOGGLE_EDGE = 10e-9
+TOGGLE_PERIOD = 5e-6
+FULL_SCALE = 10e-6
+SETTLE_FRACTION = 0.01
 
 PRINTED = re.compile(r"(\S.*?)\s+=\s+(\S+)")
 
@@ -52,6 +65,67 @@ def post_thd_ntch(folder):
     thd = {name: measure.thd_db(table["time"], table[name], THD_FREQ) for name in ("ntch", "ap")}
     print(f"thd_ntch_db = {thd['ntch']:.4g}")
     print(f"thd_ap_db = {thd['ap']:.4g}")
+
+
+def post_thd_outputs(folder):
+    # benches/design/thd_outputs.sp: ntch and ap of one run per amplitude, aen high, Q = 1
+    rows = []
+    for amplitude in OUTPUTS_AMPLITUDES_UA:
+        table = read_record(folder / f"thd_outputs_{amplitude}ua.txt", ("ntch", "ap"), THD_START, THD_STOP)
+        t = table["time"]
+        row = [amplitude]
+        for name in ("ntch", "ap"):
+            check_settled(t, table[name], THD_FREQ)
+            row += [measure.thd_db(t, table[name], THD_FREQ), table[name].min(), table[name].max()]
+        rows.append(row)
+
+    print(f"THD at ntch and ap at {THD_FREQ / 1e3:g} kHz, Q setting 1, aen high")
+    print("  input (uA peak)  ntch THD (dB)  ntch min (uA)  ntch max (uA)  ap THD (dB)  ap min (uA)  ap max (uA)")
+    for amplitude, ntch_thd, ntch_min, ntch_max, ap_thd, ap_min, ap_max in rows:
+        print(f"  {amplitude:>15}  {ntch_thd:13.4g}  {ntch_min * 1e6:13.4g}  {ntch_max * 1e6:13.4g}"
+              f"  {ap_thd:11.4g}  {ap_min * 1e6:11.4g}  {ap_max * 1e6:11.4g}")
+    for amplitude, ntch_thd, _, _, ap_thd, _, _ in rows:
+        tag = amplitude.replace(".", "p")
+        print(f"thd_ntch_{tag}ua_db = {ntch_thd:.4g}")
+        print(f"thd_ap_{tag}ua_db = {ap_thd:.4g}")
+    amplitudes = [float(row[0]) for row in rows]
+    for name, column in (("ntch", 1), ("ap", 4)):
+        largest = full_scale(amplitudes, [row[column] for row in rows], FULLSCALE_THD_DB)
+        if largest is None:
+            print(f"{name} THD is above {FULLSCALE_THD_DB:g} dB already at {OUTPUTS_AMPLITUDES_UA[0]} uA")
+        else:
+            print(f"full_scale_{name}_ua = {largest:g}")
+
+
+def post_aen_toggle(folder):
+    trim = read_printout(folder / "aen_toggle_trim.txt")
+    code = as_scalar(trim.get("trim_code"), "trim_code")
+    if code not in range(16):
+        raise measure.MeasurementError(f"trim search chose no code (trim_code = {code:g})")
+    f0 = as_scalar(trim.get("trim_f0_hz"), "trim_f0_hz", positive=True)
+    toggled = read_record(folder / "aen_toggle.txt", ("lp", "bp", "hp"), TOGGLE_START, TOGGLE_STOP)
+    steady = read_record(folder / "aen_toggle_ref.txt", ("lp", "bp", "hp"), TOGGLE_START, TOGGLE_STOP)
+    band = SETTLE_FRACTION * FULL_SCALE
+    edges = (("up", TOGGLE_UP), ("down", TOGGLE_DOWN))
+    steps = {name: toggle_steps(toggled["time"], toggled[name], steady["time"], steady[name],
+                                [at for _, at in edges], band, TOGGLE_PERIOD)
+             for name in ("lp", "bp", "hp")}
+
+    print(f"Outputs against the same run without the toggle, trim code {code:g} (band-pass peak {f0 / 1e6:.4g} MHz), "
+          f"aen edges of {TOGGLE_EDGE * 1e9:g} ns through 1 kOhm")
+    print(f"  settled means within {band * 1e9:g} nA ({100 * SETTLE_FRACTION:g}% of {FULL_SCALE * 1e6:g} uA) "
+          f"of the deviation held over the last {TOGGLE_PERIOD * 1e6:g} us before the next edge or the end")
+    print("  output  edge              peak (nA)  settled (us)  held (nA)")
+    for name, results in steps.items():
+        for (edge, at), (peak, settle, held) in zip(edges, results):
+            print(f"  {name:<6}  {edge:<4} at {at * 1e6:5.2f} us  {peak * 1e9:9.1f}  {settle * 1e6:12.3f}  {held * 1e9:9.1f}")
+    print(f"trim_code = {code:g}")
+    for name, results in steps.items():
+        for (edge, _), (peak, settle, _) in zip(edges, results):
+            print(f"glitch_{name}_{edge}_na = {peak * 1e9:.4g}")
+            print(f"settle_{name}_{edge}_us = {settle * 1e6:.4g}")
+    print(f"glitch_na = {max(peak for results in steps.values() for peak, _, _ in results) * 1e9:.4g}")
+    print(f"settle_us = {max(settle for results in steps.values() for _, settle, _ in results) * 1e6:.4g}")
 
 
 def post_power_up(folder):
@@ -138,6 +212,48 @@ def check_settled(t, x, f):
             f"swing {swings[0]:.4g} in the first half and {swings[1]:.4g} in the second: not settled")
 
 
+def toggle_steps(t, x, t_ref, x_ref, edges, band, span):
+    """Peak, settling time and held value of x - x_ref after each edge.
+
+    x_ref is the same run without the edges, taken onto t's points. Each
+    edge's window ends at the next edge or the record's end, and its held
+    value is the mean deviation over the last span of the window. The runs
+    must agree before the first edge to within a tenth of band, or the
+    deviation would not be the edges' alone.
+    """
+    t, x = as_axis(t, "t", 3), as_vector(x, "x")
+    t_ref, x_ref = as_axis(t_ref, "t_ref", 3), as_vector(x_ref, "x_ref")
+    same_length(t, x, ("t", "x"))
+    same_length(t_ref, x_ref, ("t_ref", "x_ref"))
+    if t_ref[0] > t[0] or t_ref[-1] < t[-1]:
+        raise measure.MeasurementError("the reference run does not span the toggled one")
+    deviation = x - np.interp(t, t_ref, x_ref)
+
+    edges = sorted(edges)
+    if not t[0] < edges[0] or not edges[-1] < t[-1] - span:
+        raise measure.MeasurementError("the edges leave no record before the first or after the last")
+    before = np.abs(deviation[t < edges[0]]).max()
+    if before > 0.1 * band:
+        raise measure.MeasurementError(
+            f"the runs differ by {before:.4g} before the first edge, a tenth of the band is {0.1 * band:.4g}")
+
+    results = []
+    for start, stop in zip(edges, edges[1:] + [np.inf]):
+        inside = (t >= start) & (t < stop)
+        t_window, window = t[inside], deviation[inside]
+        if t_window[-1] - t_window[0] <= span:
+            raise measure.MeasurementError(f"the window after {start:.4g} s is no longer than the span")
+        tail = t_window >= t_window[-1] - span
+        t_tail, tail_values = t_window[tail], window[tail]
+        held = float(np.sum(0.5 * (tail_values[1:] + tail_values[:-1]) * np.diff(t_tail)) / (t_tail[-1] - t_tail[0]))
+        try:
+            settle = measure.settle_time(t_window, window, start, band, final_span=span)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"after the edge at {start:.4g} s: {error}") from error
+        results.append((float(np.abs(window).max()), settle, held))
+    return results
+
+
 def full_scale(amplitudes, thds, limit):
     """Largest amplitude up to which every THD is at or below limit, or None."""
     largest = None
@@ -212,7 +328,8 @@ def device_name(name):
     return name
 
 
-POSTS = {"thd": post_thd, "thd_ntch": post_thd_ntch, "power_up": post_power_up, "noise": post_noise, "fullscale": post_fullscale}
+POSTS = {"thd": post_thd, "thd_ntch": post_thd_ntch, "power_up": post_power_up, "noise": post_noise, "fullscale": post_fullscale,
+         "thd_outputs": post_thd_outputs, "aen_toggle": post_aen_toggle}
 
 
 def main(argv):
