@@ -51,10 +51,12 @@ C2 is split 3:1 in every part of the bank: three quarters sit on n_in and one
 quarter on x of DOCCII2, whose HP copy therefore has a gain of 4 at every trim
 code. This keeps the loop that DOCCII2's Z- copy closes through n_in well below
 unity gain above the band. The copies lag a few degrees at 2 MHz, more in the
-inductor path than in the capacitor path. A 1.5 kOhm resistor in series with
+inductor path than in the capacitor path. A 2.0 kOhm resistor in series with
 C1 gives the inductor path a matching lead, and a 0.6 pF capacitor across the
 degeneration of the DOCCIII's y copy keeps the R2 conductance that it returns
-from acting as a negative capacitance on n_in.
+from acting as a negative capacitance on n_in. DOCCII2's Z- copy has a lead
+of its own (0.43 pF across its degeneration), so that the part of C2 that
+n_in sees does not shrink above f0.
 
 In test mode (ten high) the test path feeds 1.2 times the DOCCIII's test copy
 of IBP back into n_in, limited to about +-5 uA, and ten also forces Q = 1.
@@ -93,6 +95,11 @@ Pins
      - output
      - vdd
      - filter currents into a load at mid-supply
+   * - ntch, ap
+     - output
+     - vdd
+     - notch and all-pass currents into a load at mid-supply, zero with aen
+       low
    * - qsel
      - input
      - 3.3 V static
@@ -105,6 +112,11 @@ Pins
      - input
      - 3.3 V static
      - test enable; also forces Q = 1
+   * - aen
+     - input
+     - 3.3 V static
+     - high turns the notch and all-pass outputs on; a weak pull-down holds
+       an open pin low
    * - osc
      - output
      - vddd
@@ -133,7 +145,8 @@ Operating conditions
    * - Test clock clk
      - 50 MHz on vddd
    * - Supply current, typical, Q = 1, test path off
-     - 783 uA (row idd in the run under Key figures)
+     - 875 uA with aen low, 1025 uA with aen high (rows idd and idd_aen in
+       the run under Key figures)
 
 Key figures
 -----------
@@ -356,6 +369,94 @@ same run, plots by ``make plots``):
 
 .. image:: ac_q1_tt.png
 .. image:: ac_q2_tt.png
+
+Notch and all-pass outputs
+--------------------------
+
+With aen high, pelif_aux gives the notch and the all-pass of the same biquad
+from twins of the output copies. Each conveyor has one za copy beside its
+output copy, with the same devices, cascode and lead or lag: the BP copy in
+the DOCCIII, the LP copy in DOCCII1 and the gain-4 HP copy in DOCCII2. The LP
+and HP twins join on pelif_aux's diode with their standing currents, which
+keeps the diode conducting at full scale, and p copies of one line cancel the
+standing part at the outputs. ntch sinks ILP + IHP. ap sinks ILP + IHP - IBP,
+with the BP twin turned round on a diode of its own inside the block. With aen
+low, every za current is steered to a dump node near mid-supply instead, so
+each copy keeps its bias and the filter outputs do not move.
+
+A notch or all-pass is only as good as LP and HP agree at f0. A lag on
+DOCCII1's LP copy (1.15 pF at its cascode source) and a lead on DOCCII2's HP
+copy (0.3 pF across each degeneration) bring their phases together, and part
+b of C2 is raised by 0.057 pF for the capacitance of n_in, which HP must copy
+too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - Notch depth at Q = 1, against ntch at f0/10 (dB)
+     - at least 30
+     - 44.6
+     - 41.9
+     - 47.9
+   * - All-pass flatness, f0/10 to 10 f0, Q = 1 (dB)
+     - within 0.5
+     - -0.28
+     - -0.24
+     - +0.20
+   * - All-pass flatness, f0/10 to 10 f0, Q = 2 (dB)
+     - within 0.5
+     - -0.45
+     - -0.41
+     - -0.31
+   * - All-pass phase at f0 (deg)
+     - 175 to 185
+     - 182.6
+     - 181.6
+     - 184.0
+   * - abs(LP)/abs(HP) at the trimmed f0, Q = 1 (%)
+     - within 1.5
+     - +0.57
+     - +1.98 (open)
+     - -1.36
+   * - LP against -HP at the trimmed f0, Q = 1 (deg)
+     - within 0.8
+     - -0.04
+     - -0.66
+     - -0.07
+   * - Shift of BP gain between aen low and high (dB)
+     - within 0.1
+     - -0.0002
+     - -0.0002
+     - -0.0003
+
+These come from ``signoff sim signoff/pelif.toml outputs`` and ``ac`` at each
+corner on commit 67b79e4, with the extracted DOCCIII. f0 and Q at setting 2
+move by less than 0.02% between aen low and high. The LP and HP gain match
+misses its 1.5% at slow after three recorded attempts (runs/attempts/); the
+spread of 3.3 points from slow to fast follows temperature in DOCCII2's HP
+path, and the row stays on the open list. At Q = 2 the match reads +1.43%,
++2.03% and +0.44% and the phase -0.20, -0.77 and -0.31 deg (runs/balance_*.txt,
+``make balance``).
+
+With aen toggled by a 10 ns edge during a 10 uA input at 200 kHz, lp, bp and
+hp show a spike of up to 30 uA for about 20 ns and settle within 100 nA in
+1.6 us (runs/aen_toggle_tt.txt, ``make aen_toggle``). aen is a static pin and
+is meant to be set while the receiver is idle. At slow, the THD at ntch is
+-69, -63, -56, -48 and -33 dB at 2.5, 5, 10, 15 and 20 uA peak at 200 kHz, and
+ap is about 1 dB worse up to 15 uA (runs/thd_outputs_slow.txt, ``make
+thd_outputs``).
+
+Notch and all-pass at the typical corner, magnitude and phase at both Q
+settings (outputs bench of the run under Key figures, plots by ``make
+plots``):
+
+.. image:: ntch_tt.png
+.. image:: ap_tt.png
 
 Trim
 ----

@@ -8,7 +8,9 @@ away from the plan, the reason is given in the fix. The design that came out
 of the first two sets was reviewed again (third set), and the third revision,
 which answers that set, had a review of its own (fourth set). That review got
 the requirements, the plan and the circuits as built, and none of the design
-notes. Its checks that found nothing are listed after its table.
+notes. Its checks that found nothing are listed after its table. The notch and all-pass
+outputs, the cascade and the drawing of every block were reviewed as a fifth
+set, at the end.
 
 Findings on the plan
 --------------------
@@ -210,3 +212,66 @@ reaches +7.3% at slow and 85 C, that the test-mode frequency error at fast is
 above the plan's 2.5% budget, and that the vag impedance at fast and 3.0 V
 reaches its 200 ohm budget at 10 MHz.
 
+Fifth set of cases
+------------------
+
+With every row of the specification met, the plan grew by notch and all-pass
+outputs with an enable, a fourth-order cascade and every remaining block
+drawn, and was reviewed again by reading and arithmetic. Finding 11 was then
+checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
+15 belong to blocks not drawn yet and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11: LP and HP differ by about 3 degrees and up to 0.9 dB at f0, so
+       the notch and all-pass budgets cannot close (a sum of the outputs gave
+       a 25 to 27 dB notch).
+     - serious
+     - Each output copy is shaped outside any loop: a 1.15 pF lag on
+       DOCCII1's LP copy, a 0.3 pF lead across each degeneration of DOCCII2's
+       gain-4 HP copy, part b of C2 raised by 0.057 pF for the n_in
+       capacitance, and each za copy a twin of its output copy. The notch
+       reads 41.9 to 47.9 dB. The gain match stays open at slow (next
+       column).
+     - project rows lp_hp_gain_match (open, +1.98% at slow after three
+       recorded attempts), lp_hp_phase_match, notch_depth, allpass_flat,
+       allpass_flat_q2 and allpass_phase at every corner; make balance
+   * - 12: za copies gated off at their cascodes would load the sense nodes,
+       so aen would move f0, Q and the BP gain.
+     - serious
+     - Every za current is steered by a cascode pair to pelif_aux or to a
+       dump node near mid-supply, so each copy keeps its bias in both states.
+       za3 ends inside pelif_aux, and aen has a weak pull-down. The shifts
+       read under 0.001% in f0, 0.012% in Q and 0.001 dB in BP gain at tt.
+     - project rows aen_toggle_f0, aen_toggle_q2 and aen_toggle_bp at every
+       corner, idd_budget (880 uA) and idd_aen (1050 uA); make aen_toggle
+   * - 13: pelif_aux's mirror would carry a two-way signal with no standing
+       current and rectify the notch.
+     - serious
+     - The LP and HP za copies keep their standing current into pelif_aux's
+       diode, and p copies of one line cancel it at ntch and ap.
+     - project row thd_ntch at every corner; make thd_outputs
+   * - 14: drawing DOCCII2 and the bank loses the x2 well junction and the
+       deliberate part-b offset.
+     - serious
+     - Open until DOCCII2 and the bank are drawn.
+     - none yet
+   * - 15: vag follows vdd at f0, so supply ripple reaches the outputs
+       through the grounded capacitors.
+     - serious
+     - Open until the bias block is drawn with its divider filtered.
+     - none yet
+
+While these were built, the test-mode error at fast reached 4.98% of its 5%
+limit on the schematic, because za3 loads the DOCCIII's sense node and the
+test path lags. A 0.86 pF lead across the degeneration of the DOCCIII's test
+copy takes it to 0.56, 0.57 and 1.77% at tt, slow and fast (project row
+osc_freq_margin, at most 3%; make testmode_mismatch records 12 mismatch
+samples at fast). The loop that DOCCII2's Z- copy closes through its own y
+now peaks 6.5 dB or more below unity (project row zf_loop_gain_margin).

@@ -12,8 +12,29 @@ and a test mode makes the filter oscillate at its own f0 so a tester can read
 the frequency as one count. Everything analog runs on sg13_hv devices from
 3.0 to 3.6 V.
 
+With aen high, two more outputs carry the notch (ntch = ILP + IHP) and the
+all-pass (ap = ILP + IHP - IBP) of the same biquad. Each conveyor has a twin
+of its output copy (za) for them, and pelif_aux sums the twins. With aen low
+or open, the twins' currents go to a dump node and ntch and ap carry nothing,
+so the three filter outputs do not move with aen. The supply current is
+about 875 uA with aen low and 1025 uA with aen high (typical, Q = 1, idd and
+idd_aen benches on commit 67b79e4).
+
+| Pin | Direction | Description |
+|---|---|---|
+| in | input | mixer output current, biased at vdd/2 |
+| lp, bp, hp | output | filter currents into a load at mid-supply |
+| ntch, ap | output | notch and all-pass currents, zero with aen low |
+| qsel | 3.3 V static | low for Q = 1, high for Q = 2 |
+| trim3 .. trim0 | 3.3 V static | trim code of C1 and C2 |
+| ten | 3.3 V static | test mode, forces Q = 1 |
+| aen | 3.3 V static | high turns ntch and ap on, pulled low inside |
+| osc | output, vddd | test-mode oscillation, squared |
+| iref | input | 10 uA reference |
+| vdd, vss, vddd | supply | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic |
+
 ```
- in ──► n_in ─┬─ y DOCCIII x ── R2 ── vag      zc ──► n1 (1.5 kOhm lead, then C1 to vss)
+ in ──► n_in ─┬─ y DOCCIII x ── R2 ── vag      zc ──► n1 (2.0 kOhm lead, then C1 to vss)
               │                                bp ──► BP out
               │                                y  ◄── draws IBP from n_in
               │                                zt ──► test path ──► n_in (ten high)
@@ -101,9 +122,9 @@ configuration in `signoff/`.
 | flow/ | the counter's configuration and scripts for the stock OpenROAD flow |
 | model/ | the Verilog-A model of the biquad |
 | benches/ | ngspice decks of the locked rows; benches/design holds the design benches and the crossings configuration |
-| pelif/ | the measurement code and the command benches (trim search, AC, test mode, model, counter) |
+| pelif/ | the measurement code and the command benches (trim search, AC, outputs, balance, test mode, model, counter) |
 | tests/ | pytest tests; tests/cases holds their inputs, tests/logic the counter's Icarus testbench, tests/faults the planted faults |
-| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items (signoff/pending) |
 | runs/ | recorded results of the design benches, the model records, the crossings and the attempts |
 | doc/ | datasheet, design review and design notes |
 
@@ -121,6 +142,8 @@ configuration in `signoff/`.
 | `make -j3 crossings` | each block's shortest bench at the six crossings, into runs/crossings.md |
 | `make conveyor`, `make vag`, `make rq`, `make testpath`, `make noise`, `make fullscale` | design benches, recorded in runs/ |
 | `make noise_before` | the noise bench on the first whole circuit (commit 1541011), recorded in runs/ for comparison |
+| `make balance`, `make aen_toggle`, `make thd_outputs` | the LP, HP and za balance at f0 at both Q settings and three corners, aen toggled under a 10 uA input at 200 kHz, THD at ntch and ap against amplitude at slow, recorded in runs/ |
+| `make testmode_mismatch` | the test mode at fast with 12 fixed-seed mismatch samples, recorded in runs/ |
 | `make x3_node` | the extracted wiring and the follower's well junction on x3 of the drawn DOCCIII, recorded in runs/ |
 | `make plots` | the datasheet's plots from the last signoff run of the filter and the records in runs/, and the picture of the drawn DOCCIII |
 
