@@ -396,3 +396,30 @@ well 65 um long with ties only at its ends, and the kit's LU.a rule (P+ in
 NWell within 20 um of a tie) failed once. A tie now sits between the two
 halves of the test copy, in the middle of the row, which keeps the row
 symmetric.
+
+Test-mode error near its limit at fast
+--------------------------------------
+
+With the za copies in place and DOCCII2's follower retuned, the test-mode
+frequency error at fast read 4.98% against its 5% limit (schematic DOCCIII,
+testmode bench on a copy of commit 67f2508 with the larger feed-forward
+capacitor). za3 loads the DOCCIII's sense node, and the test path's own
+mirrors lag about 2.7 degrees at 2 MHz. The fix sits in the DOCCIII's test
+copy, as a capacitor across its degeneration resistor, which gives the copy a
+lead that grows with frequency and leaves its DC gain alone. 0.6 pF took the
+error to 3.17% on the same copy, and 0.86 pF (XCLZT, 24 um) gives 0.56, 0.57
+and 1.77% at tt, slow and fast (``signoff sim signoff/pelif.toml testmode``,
+extracted DOCCIII, commit 67b79e4).
+
+LP and HP gain spread over the corners
+--------------------------------------
+
+This one is still open. At the trimmed f0, abs(LP)/abs(HP) reads +0.57% at tt,
++1.98% at slow and -1.36% at fast, against 1.5%. With one corner setting
+changed at a time, temperature gives most of it (+0.6 points at -20 C) and
+the resistor corner some (+0.35 points at wcs), while LP over Q holds within
+0.1% and HP over Q moves. Removing the lead of DOCCII2's Z- copy or that of
+its HP copy left the temperature term as it was. The term sits in the
+bandwidth of DOCCII2's sense diode, follower and gain-4 copy, whose
+(f/fp)^2 terms at 2 MHz move with the devices' gm. The three attempts are in
+runs/attempts/.

@@ -91,7 +91,7 @@ The drawn DOCCIII, judged by `signoff run signoff/pelif_docciii.toml` in the sam
 | DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm | at least -0.5, at most 0.5 | -0.048399 | dB | slow | -0.048399 | -0.016668 | met |
 | Area of the drawn DOCCIII core | no limit | 47252 | um2 | the bounding box of pelif_docciii | 47252 | 47252 | measured (stretch) |
 
-The datasheet (doc/datasheet.rst) has the figures at every corner, the counter, the model, noise and full scale. The crossings that CI leaves out are recorded in runs/crossings.md, where every row is met.
+The datasheet (doc/datasheet.rst) has the figures at every corner, the counter, the model, noise and full scale. The crossings that CI leaves out are recorded in runs/crossings.md, where every locked row is met. The project's own rows on the notch and all-pass outputs are judged only at the three corners, and at the crossings some of their figures lie outside those limits: LP against -HP reads -1.72 deg at ss_3v0_hot, +0.91 deg at ff_3v6_cold and -1.25 deg at ff_wcs (limit 0.8), |LP|/|HP| reads +1.79% at ss_3v6_cold (limit 1.5), and the all-pass at Q = 2 is off by +0.98, +0.74, -0.72, -0.57 and -0.55 dB at ss_3v0_hot, ff_wcs, ff_3v6_cold, ss_3v6_cold and ss_bcs (limit 0.5). The notch stays at 31.4 dB or deeper.
 
 ## Set-up
 
