@@ -45,6 +45,8 @@ xf vdd 0 vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc 
 
 * A 1 TOhm shunt on every node lets the operating point converge at Q = 2; it draws under 4 pA.
 .option method=gear reltol=1e-4 rshunt=1e12
+* At slow the operating point needs the signal nodes started at mid-supply.
+.nodeset v(in)={vdd/2} v(xf.n1)={vdd/2} v(xf.x1)={vdd/2} v(xf.x2)={vdd/2} v(xf.x3)={vdd/2} v(xf.vag)={vdd/2}
 .control
 * A transient, because an operating point that needs ngspice's transient
 * fallback can leave a node unsettled.

@@ -433,9 +433,14 @@ too.
      - -0.0002
      - -0.0002
      - -0.0003
+   * - THD at ntch, 10 uA peak at 200 kHz, Q = 1 (dB)
+     - at most -40
+     - -56.0
+     - -55.8
+     - -54.9
 
-These come from ``signoff sim signoff/pelif.toml outputs`` and ``ac`` at each
-corner on commit 67b79e4, with the extracted DOCCIII. f0 and Q at setting 2
+These come from ``signoff sim signoff/pelif.toml outputs``, ``ac`` and
+``thd_ntch`` at each corner on commit 67b79e4, with the extracted DOCCIII. f0 and Q at setting 2
 move by less than 0.02% between aen low and high. The LP and HP gain match
 misses its 1.5% at slow after three recorded attempts (runs/attempts/); the
 spread of 3.3 points from slow to fast follows temperature in DOCCII2's HP
@@ -790,7 +795,9 @@ Testbench conditions
 Every bench drives the filter as the receiver would. The input comes from a
 current source behind 2 MOhm in parallel with 0.1 pF, each output drives
 1 kOhm to a vdd/2 source, iref comes from 10 uA behind 10 MOhm and 1 pF, and
-the control pins switch through 1 kOhm. The corners are typical (tt, 3.3 V,
+the control pins switch through 1 kOhm. aen is held low and ntch and ap
+drive 1 kOhm like the other outputs, except in the benches of the notch and
+all-pass outputs (outputs, idd_aen, thd_ntch). The corners are typical (tt, 3.3 V,
 27 C), slow (ss, 3.0 V, -20 C, wcs resistors and capacitors) and fast (ff,
 3.6 V, 85 C, bcs resistors and capacitors). The offset and test-path gain rows use 40
 fixed-seed mismatch samples at typical.
@@ -798,7 +805,13 @@ fixed-seed mismatch samples at typical.
 Open items
 ----------
 
-signoff/pending, which CI prints, is empty. The test path's two loops are
+signoff/pending, which CI prints, holds one row: the LP and HP gain match
+at the trimmed f0 reads +1.98% at slow against 1.5%, after three recorded
+attempts (runs/attempts/lp_hp_gain_match_*.txt, and the design notes). The
+notch, all-pass and phase rows that rest on it are met at every corner.
+DOCCII1, DOCCII2, the bank, the resistor pair, the bias, the test path and
+pelif_aux are still simulated as schematics with estimated wire loads, and
+design-review findings 14 and 15 stay open until they are drawn. The test path's two loops are
 judged by a row of the project's own, at the same 45 degrees as the locked
 row on the feedback amplifiers, because the filter's stability deck does not
 converge at slow with the test path on. The design notes keep the plan rules

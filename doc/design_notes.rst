@@ -423,3 +423,12 @@ its HP copy left the temperature term as it was. The term sits in the
 bandwidth of DOCCII2's sense diode, follower and gain-4 copy, whose
 (f/fp)^2 terms at 2 MHz move with the devices' gm. The three attempts are in
 runs/attempts/.
+
+Offset bench without an operating point at slow
+-----------------------------------------------
+
+After the retune for the notch and all-pass outputs, the offset deck found no
+operating point at slow: gmin and source stepping failed and so did ngspice's
+transient fallback. Starting n_in, n1, x1, x2, x3 and vag at mid-supply with
+.nodeset lets gmin stepping converge, and the nominal LP offset reads -17,
+-0.5 and -52 nA at tt, slow and fast.
