@@ -6,7 +6,8 @@ mixer's output current enters n_in, and three current outputs deliver the
 low-pass, band-pass and high-pass responses of one biquad at 2.0 MHz, with
 Q = 1 or Q = 2 at the same f0. A 4-bit code trims f0, and a test mode makes
 the filter oscillate at its own f0, which an on-chip counter reads as one
-count. It runs from one 3.0 to 3.6 V supply on IHP SG13G2's 3.3 V devices, and
+count. With aen high, two more outputs give the notch and the all-pass of the
+same biquad. It runs from one 3.0 to 3.6 V supply on IHP SG13G2's 3.3 V devices, and
 its logic (the osc comparator's output and the counter) sits on the 1.2 V
 logic supply.
 
@@ -152,13 +153,12 @@ Key figures
 -----------
 
 Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean
-clone of commit f4ec4f8 on 2026-12-24 (verdict SIGNOFF PASS). The commits
-after it change no netlist, bench or limit: only the documents, the plots, the
-records under runs/, make targets that CI does not run, and a test that the
-committed netlists are what their scripts write. Where names
-the corner of the worst value. signoff prints "on the schematic" for every
-row with a schematic block in it, while the DOCCIII is its extracted netlist
-in every one of these benches. The last six rows are the project's own.
+clone of commit fdcb054 on 2026-12-25. The verdict is SIGNOFF OPEN, because
+one row is on the open list: abs(LP)/abs(HP) at the trimmed f0 reads +1.98%
+at slow against 1.5% (see Open items). Where names the corner of the worst
+value. signoff prints "on the schematic" for every row with a schematic block
+in it, while the DOCCIII is its extracted netlist in every one of these
+benches. The rows after the DOCCIII's area are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -171,79 +171,79 @@ in every one of these benches. The last six rows are the project's own.
      - Status
    * - LP, BP and HP against the ideal biquad of the measured f0 and Q, typical
      - at most 0.5
-     - 0.099308
+     - 0.14536
      - dB
      - tt
      - met on the schematic
    * - LP, BP and HP against the ideal biquad of the measured f0 and Q
      - at most 1
-     - 0.34951
+     - 0.43447
      - dB
      - fast
      - met on the schematic
    * - Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held
      - at least 1920000, at most 2080000
-     - 2.0209e+06
+     - 2.0397e+06
      - Hz
      - slow
      - met on the schematic
    * - Q at setting 2
      - at least 1.7, at most 2.3
-     - 2.12
+     - 2.0901
      -  
      - fast
      - met on the schematic
    * - Band-pass gain at f0
      - at least -0.5, at most 0.5
-     - -0.23927
+     - -0.14297
      - dB
-     - slow
+     - tt
      - met on the schematic
    * - Low-pass output offset current, no offset trim, mismatch sigma
      - at most 500
-     - 293.27
+     - 196.79
      - nA
      - tt, sigma of 40 samples
      - met on the schematic
    * - THD at the low-pass output, 10 uA peak at 200 kHz
      - at most -40
-     - -55.7
+     - -52.84
      - dB
      - fast
      - met on the schematic
    * - Test-mode frequency against the same corner's AC f0
      - at most 5
-     - 4.2241
+     - 1.7688
      - %
      - fast
      - met on the schematic
    * - Test-mode oscillation at 90% amplitude after enable
      - at most 50
-     - 0.16539
+     - 0.17538
      - us
      - slow
      - met on the schematic
    * - Supply current at Q = 1 with the test path off
      - at most 900
-     - 782.95
+     - 874.66
      - uA
      - tt
      - met on the schematic
    * - Phase margin of every feedback amplifier with its real load
      - at least 45
-     - 74.203
+     - 73.797
      - deg
      - fast
      - met on the schematic
    * - Settling of the operating point after a supply ramp
      - at most 20
-     - 0.725
+     - 0.735
      - us
      - slow
      - met on the schematic
    * - Model f0 against the transistors
      - at most 3
-     - 0.15958
+     - 0.57608
      - %
      - slow
      - met on the schematic
@@ -279,19 +279,19 @@ in every one of these benches. The last six rows are the project's own.
      - met
    * - Q at setting 2 within 10%
      - at least 1.8, at most 2.2
-     - 2.12
+     - 2.0901
      -  
      - fast
      - met on the schematic (stretch)
    * - THD at the low-pass output, stretch
      - at most -46
-     - -55.7
+     - -52.84
      - dB
      - fast
      - met on the schematic (stretch)
    * - Area of the drawn DOCCIII core
      - no limit
-     - 47252
+     - 59966
      - um2
      - the bounding box of pelif_docciii
      - measured (stretch)
@@ -303,13 +303,13 @@ in every one of these benches. The last six rows are the project's own.
      - met on the schematic
    * - Low-pass output offset current without mismatch, at every corner
      - at least -500, at most 500
-     - -51.915
+     - -51.928
      - nA
      - fast
      - met on the schematic
    * - Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it
      - at most 2
-     - 0.82529
+     - 0.85942
      - %
      - fast
      - met on the schematic
@@ -325,6 +325,91 @@ in every one of these benches. The last six rows are the project's own.
      -  
      - tt sample 11
      - met on the schematic
+   * - Supply current at Q = 1, test path off, aen low
+     - at most 880
+     - 874.66
+     - uA
+     - tt
+     - met on the schematic
+   * - Test-mode frequency against the same corner's AC f0, held well inside the specification's limit
+     - at most 3
+     - 1.7688
+     - %
+     - fast
+     - met on the schematic
+   * - Peak gain of the loop that DOCCII2's Z- copy closes through its own y input, at least 6 dB under unity
+     - at most -6
+     - -6.4585
+     - dB
+     - slow
+     - met on the schematic
+   * - \|LP\|/\|HP\| - 1 at the trimmed f0, Q = 1
+     - at least -1.5, at most 1.5
+     - 1.976
+     - %
+     - slow
+     - missed on the schematic
+   * - Phase of LP against -HP at the trimmed f0, Q = 1
+     - at least -0.8, at most 0.8
+     - -0.65611
+     - deg
+     - slow
+     - met on the schematic
+   * - Notch output at its minimum against its own pass band at f0/10, Q = 1, aen high
+     - at least 30
+     - 41.882
+     - dB
+     - slow
+     - met on the schematic
+   * - All-pass output magnitude from f0/10 to 10 f0, Q = 1, aen high
+     - at least -0.5, at most 0.5
+     - -0.27613
+     - dB
+     - tt
+     - met on the schematic
+   * - All-pass output magnitude from f0/10 to 10 f0, Q setting 2, aen high
+     - at least -0.5, at most 0.5
+     - -0.44946
+     - dB
+     - tt
+     - met on the schematic
+   * - All-pass phase lag at the trimmed f0 against its phase at 1 kHz, Q = 1, aen high
+     - at least 175, at most 185
+     - 184.01
+     - deg
+     - fast
+     - met on the schematic
+   * - Trimmed f0 with aen high against aen low, ap open, Q = 1
+     - at least -0.5, at most 0.5
+     - -0.0014417
+     - %
+     - tt
+     - met on the schematic
+   * - Q at setting 2 with aen high against aen low, ap open
+     - at least -1, at most 1
+     - -0.010211
+     - %
+     - fast
+     - met on the schematic
+   * - Band-pass gain at f0 with aen high against aen low, ap open, Q = 1
+     - at least -0.1, at most 0.1
+     - -0.00026082
+     - dB
+     - fast
+     - met on the schematic
+   * - THD at the notch output, 10 uA peak at 200 kHz, Q = 1, aen high
+     - at most -40
+     - -54.85
+     - dB
+     - fast
+     - met on the schematic
+   * - Supply current at Q = 1 with the test path off and aen high
+     - at most 1050
+     - 1025
+     - uA
+     - tt
+     - met on the schematic
+
 
 At every corner, from the same run:
 
@@ -336,33 +421,33 @@ At every corner, from the same run:
      - slow
      - fast
    * - Trim code
-     - 6
+     - 7
      - 1
      - 13
    * - f0 at Q = 1, trimmed (MHz)
-     - 2.020
-     - 2.021
-     - 1.994
+     - 1.972
+     - 2.040
+     - 2.006
    * - BP gain at f0, Q = 1 / Q = 2 (dB)
-     - -0.10 / -0.09
-     - -0.18 / -0.24
-     - +0.02 / +0.17
+     - -0.12 / -0.14
+     - -0.12 / -0.12
+     - -0.02 / +0.08
    * - Q at setting 2
-     - 2.075
-     - 2.056
-     - 2.120
+     - 2.052
+     - 2.082
+     - 2.090
    * - Response error against the ideal biquad (dB)
-     - 0.10
-     - 0.32
-     - 0.35
+     - 0.15
+     - 0.12
+     - 0.43
    * - Test-mode count, and its error against the AC f0
-     - 411, 3.7%
-     - 409, 3.2%
-     - 419, 4.2%
+     - 408, 0.56%
+     - 390, 0.57%
+     - 406, 1.77%
    * - Model f0 against the transistors
-     - 0.08%
-     - 0.16%
-     - 0.08%
+     - 0.54%
+     - 0.58%
+     - 0.44%
 
 Response at the typical corner, trimmed, Q = 1 and Q = 2 (ac bench of the
 same run, plots by ``make plots``):
@@ -439,8 +524,8 @@ too.
      - -55.8
      - -54.9
 
-These come from ``signoff sim signoff/pelif.toml outputs``, ``ac`` and
-``thd_ntch`` at each corner on commit 67b79e4, with the extracted DOCCIII. f0 and Q at setting 2
+These come from the outputs, ac and thd_ntch benches of the run under Key
+figures, with the extracted DOCCIII. f0 and Q at setting 2
 move by less than 0.02% between aen low and high. The LP and HP gain match
 misses its 1.5% at slow after three recorded attempts (runs/attempts/); the
 spread of 3.3 points from slow to fast follows temperature in DOCCII2's HP
@@ -470,7 +555,7 @@ The trim code is picked at 27 C and 3.3 V with the corner's process, as a
 tester would, and is then held over supply and temperature. Each code step
 adds 0.14 pF to C1 and to C2, split 3:1 like the bank, or 3.3% of the whole
 capacitor, so f0 moves about 1.7% a step. In the run above typical picks code
-6, slow code 1 and fast code 13, which leaves one or two steps of range at
+7, slow code 1 and fast code 13, which leaves one or two steps of range at
 each end. The curves below are the trim searches of that run.
 
 .. image:: trim_codes.png
@@ -483,10 +568,13 @@ Test mode
 ---------
 
 With ten high and the counter started after the oscillation has settled
-(at 12 us, 10 us after enable, in the testmode bench), the count is 411 at typical, 409
-at slow and 419 at fast. The oscillation runs 3.2% to 4.2% below the same
-corner's AC f0, mostly because of the test path's lag at 2 MHz (2.7 degrees
-at typical), and the limit is 5%. The testmode bench runs the transistor
+(at 12 us, 10 us after enable, in the testmode bench), the count is 408 at typical, 390
+at slow and 406 at fast. The oscillation runs 0.56% to 1.77% below the same
+corner's AC f0, and the limit is 5% (3% by the project's own row). The test
+path lags about 2.7 degrees at 2 MHz, and a 0.86 pF lead across the
+degeneration of the DOCCIII's test copy takes that lag out. Over 12
+fixed-seed mismatch samples at fast the error reads 1.36% to 2.32% (sigma 0.26
+points, runs/testmode_mismatch_fast.txt, ``make testmode_mismatch``). The testmode bench runs the transistor
 filter with the counter in Icarus through ngspice's d_cosim, with clk at
 50 MHz on vddd with 1 ns edges, and takes the frequency from the count.
 
@@ -501,7 +589,7 @@ inside the 50 us allowed.
 
 The plot shows n_in, osc and the count as the counter puts it out, at
 typical in the signoff run named under Key figures: ten rises at 2 us, the
-count starts at 12 us and holds 411 with done high.
+count starts at 12 us and holds 408 with done high.
 
 .. image:: testmode_tt.png
 
@@ -756,8 +844,10 @@ Layout
 The DOCCIII core is drawn by layout/pelif_docciii.py from IHP's PCells: a
 common-centroid input pair, the sense diode and its copies interdigitated
 with dummies, the vbp line matched, substrate ties and wells inside, and
-every port labelled in the top cell. ``signoff run signoff/pelif_docciii.toml``
-in the same CI run gives a clean DRC, an LVS match and 1430 fF of extracted
+every port labelled in the top cell. The za copy sits beside its bp twin in
+the sense and cascode rows, and the test copy's lead capacitor in the row of
+capacitors. ``signoff run signoff/pelif_docciii.toml``
+in the same CI run gives a clean DRC, an LVS match and 1614 fF of extracted
 wiring, and the block's own row on its extracted netlist:
 
 .. list-table::
@@ -771,21 +861,22 @@ wiring, and the block's own row on its extracted netlist:
    * - DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm
      - within 0.5 dB
      - -0.048 dB
-     - slow (least -0.017 dB)
+     - slow (least -0.013 dB)
      - met
    * - Area of the drawn DOCCIII core
      - stretch, no limit
-     - 47,252 um2
-     - 165.5 x 285.5 um
+     - 59,966 um2
+     - 202.6 x 296.0 um
      - measured
 
 x3 holds 17.7 fF of extracted wiring and 19.0 to 19.8 fF of NWell junction
 (from the drawn well and the kit's isolbox diode, runs/x3_node.txt, ``make
-x3_node``, commit 5ce8bbc), 36.6 to
+x3_node``, commit 2282da7), 36.6 to
 37.4 fF in all against the 30 +- 10 fF of the schematic's former estimate.
 
-The picture below is the drawn DOCCIII of commit 5ce8bbc (``make plots``,
-layout/plot.py), with the active, poly, metal, well and MIM layers shown.
+The picture below is the drawn DOCCIII of commit 67b79e4, the layout that
+the CI run drew (layout/plot.py, as ``make plots`` runs it), with the
+active, poly, metal, well and MIM layers shown.
 
 .. image:: pelif_docciii_layout.png
 

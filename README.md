@@ -17,8 +17,8 @@ all-pass (ap = ILP + IHP - IBP) of the same biquad. Each conveyor has a twin
 of its output copy (za) for them, and pelif_aux sums the twins. With aen low
 or open, the twins' currents go to a dump node and ntch and ap carry nothing,
 so the three filter outputs do not move with aen. The supply current is
-about 875 uA with aen low and 1025 uA with aen high (typical, Q = 1, idd and
-idd_aen benches on commit 67b79e4).
+about 875 uA with aen low and 1025 uA with aen high (typical, Q = 1, rows
+idd and idd_aen under Results).
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -53,43 +53,57 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit f4ec4f8 on 2026-12-24, which ended with SIGNOFF PASS for both configurations in 14.6 minutes on 8 cores. The commits after f4ec4f8 change only the documents, the plots, the records under runs/, make targets that CI does not run, and the way the netlist scripts hand over their text, with a new test that the committed netlists are what those scripts write; no netlist, bench or limit changed. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The last six rows are the project's own.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit fdcb054 on 2026-12-25, which ended in 21.5 minutes on 8 cores with SIGNOFF OPEN for the filter and SIGNOFF PASS for the drawn DOCCIII. The filter is open on one row alone, which signoff/pending lists: |LP|/|HP| at the trimmed f0 reads +1.98% at slow against 1.5%, after three recorded attempts (runs/attempts/). Only SIGNOFF PASS is signed off. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The rows after the DOCCIII's area are the project's own. The commit after fdcb054 changes only the documents and the plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LP, BP and HP against the ideal biquad of the measured f0 and Q, typical | at most 0.5 | 0.099308 | dB | tt | 0.099308 | 0.099308 | met on the schematic |
-| LP, BP and HP against the ideal biquad of the measured f0 and Q | at most 1 | 0.34951 | dB | fast | 0.099308 | 0.34951 | met on the schematic |
-| Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held | at least 1920000, at most 2080000 | 2.0209e+06 | Hz | slow | 1.9935e+06 | 2.0209e+06 | met on the schematic |
-| Q at setting 2 | at least 1.7, at most 2.3 | 2.12 |  | fast | 2.0555 | 2.12 | met on the schematic |
-| Band-pass gain at f0 | at least -0.5, at most 0.5 | -0.23927 | dB | slow | -0.23927 | 0.16664 | met on the schematic |
-| Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 293.27 | nA | tt, sigma of 40 samples | 293.27 | 293.27 | met on the schematic |
-| THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -55.7 | dB | fast | -74.42 | -55.7 | met on the schematic |
-| Test-mode frequency against the same corner's AC f0 | at most 5 | 4.2241 | % | fast | 3.2097 | 4.2241 | met on the schematic |
-| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.16539 | us | slow | 0 | 0.16539 | met on the schematic |
-| Supply current at Q = 1 with the test path off | at most 900 | 782.95 | uA | tt | 782.95 | 782.95 | met on the schematic |
-| Phase margin of every feedback amplifier with its real load | at least 45 | 74.203 | deg | fast | 74.203 | 91.846 | met on the schematic |
-| Settling of the operating point after a supply ramp | at most 20 | 0.725 | us | slow | 0.655 | 0.725 | met on the schematic |
-| Model f0 against the transistors | at most 3 | 0.15958 | % | slow | 0.081459 | 0.15958 | met on the schematic |
+| LP, BP and HP against the ideal biquad of the measured f0 and Q, typical | at most 0.5 | 0.14536 | dB | tt | 0.14536 | 0.14536 | met on the schematic |
+| LP, BP and HP against the ideal biquad of the measured f0 and Q | at most 1 | 0.43447 | dB | fast | 0.1156 | 0.43447 | met on the schematic |
+| Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held | at least 1920000, at most 2080000 | 2.0397e+06 | Hz | slow | 1.9717e+06 | 2.0397e+06 | met on the schematic |
+| Q at setting 2 | at least 1.7, at most 2.3 | 2.0901 |  | fast | 2.0524 | 2.0901 | met on the schematic |
+| Band-pass gain at f0 | at least -0.5, at most 0.5 | -0.14297 | dB | tt | -0.14297 | 0.079254 | met on the schematic |
+| Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 196.79 | nA | tt, sigma of 40 samples | 196.79 | 196.79 | met on the schematic |
+| THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -52.84 | dB | fast | -57.13 | -52.84 | met on the schematic |
+| Test-mode frequency against the same corner's AC f0 | at most 5 | 1.7688 | % | fast | 0.55528 | 1.7688 | met on the schematic |
+| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.17538 | us | slow | 0 | 0.17538 | met on the schematic |
+| Supply current at Q = 1 with the test path off | at most 900 | 874.66 | uA | tt | 874.66 | 874.66 | met on the schematic |
+| Phase margin of every feedback amplifier with its real load | at least 45 | 73.797 | deg | fast | 73.797 | 91.831 | met on the schematic |
+| Settling of the operating point after a supply ramp | at most 20 | 0.735 | us | slow | 0.665 | 0.735 | met on the schematic |
+| Model f0 against the transistors | at most 3 | 0.57608 | % | slow | 0.44421 | 0.57608 | met on the schematic |
 | Counter self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter setup slack, slow and fast | at least 0 | 14.95 | ns | tt | 14.95 | 14.95 | met |
 | Counter hold slack, slow and fast | at least 0 | 0.1074 | ns | tt | 0.1074 | 0.1074 | met |
 | Counter routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Q at setting 2 within 10% | at least 1.8, at most 2.2 | 2.12 |  | fast | 2.0555 | 2.12 | met on the schematic (stretch) |
-| THD at the low-pass output, stretch | at most -46 | -55.7 | dB | fast | -74.42 | -55.7 | met on the schematic (stretch) |
-| Area of the drawn DOCCIII core | no limit | 47252 | um2 | the bounding box of pelif_docciii | 47252 | 47252 | measured (stretch) |
+| Q at setting 2 within 10% | at least 1.8, at most 2.2 | 2.0901 |  | fast | 2.0524 | 2.0901 | met on the schematic (stretch) |
+| THD at the low-pass output, stretch | at most -46 | -52.84 | dB | fast | -57.13 | -52.84 | met on the schematic (stretch) |
+| Area of the drawn DOCCIII core | no limit | 59966 | um2 | the bounding box of pelif_docciii | 59966 | 59966 | measured (stretch) |
 | Phase margin of the loop that DOCCII2's Z- copy closes through its own y input | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
-| Low-pass output offset current without mismatch, at every corner | at least -500, at most 500 | -51.915 | nA | fast | -51.915 | -0.44128 | met on the schematic |
-| Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it | at most 2 | 0.82529 | % | fast | 0.092744 | 0.82529 | met on the schematic |
+| Low-pass output offset current without mismatch, at every corner | at least -500, at most 500 | -51.928 | nA | fast | -51.928 | -0.45038 | met on the schematic |
+| Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it | at most 2 | 0.85942 | % | fast | 0.015968 | 0.85942 | met on the schematic |
 | Phase margin of the test path's receiver and comparator follower loops with ten high | at least 45 | 46.914 | deg | fast | 46.914 | 58.247 | met |
 | Test-path gain from zt to inj at 2 MHz in every one of 40 mismatch samples, above the least gain that keeps the oscillation | at least 1.08 | 1.1014 |  | tt sample 11 | 1.1014 | 1.258 | met on the schematic |
+| Supply current at Q = 1, test path off, aen low | at most 880 | 874.66 | uA | tt | 874.66 | 874.66 | met on the schematic |
+| Test-mode frequency against the same corner's AC f0, held well inside the specification's limit | at most 3 | 1.7688 | % | fast | 0.55528 | 1.7688 | met on the schematic |
+| Peak gain of the loop that DOCCII2's Z- copy closes through its own y input, at least 6 dB under unity | at most -6 | -6.4585 | dB | slow | -9.6968 | -6.4585 | met on the schematic |
+| \|LP\|/\|HP\| - 1 at the trimmed f0, Q = 1 | at least -1.5, at most 1.5 | 1.976 | % | slow | -1.3616 | 1.976 | missed on the schematic |
+| Phase of LP against -HP at the trimmed f0, Q = 1 | at least -0.8, at most 0.8 | -0.65611 | deg | slow | -0.65611 | -0.044637 | met on the schematic |
+| Notch output at its minimum against its own pass band at f0/10, Q = 1, aen high | at least 30 | 41.882 | dB | slow | 41.882 | 47.88 | met on the schematic |
+| All-pass output magnitude from f0/10 to 10 f0, Q = 1, aen high | at least -0.5, at most 0.5 | -0.27613 | dB | tt | -0.27613 | 0.20131 | met on the schematic |
+| All-pass output magnitude from f0/10 to 10 f0, Q setting 2, aen high | at least -0.5, at most 0.5 | -0.44946 | dB | tt | -0.44946 | -0.30977 | met on the schematic |
+| All-pass phase lag at the trimmed f0 against its phase at 1 kHz, Q = 1, aen high | at least 175, at most 185 | 184.01 | deg | fast | 181.63 | 184.01 | met on the schematic |
+| Trimmed f0 with aen high against aen low, ap open, Q = 1 | at least -0.5, at most 0.5 | -0.0014417 | % | tt | -0.0014417 | -0.00098686 | met on the schematic |
+| Q at setting 2 with aen high against aen low, ap open | at least -1, at most 1 | -0.010211 | % | fast | -0.010211 | -0.0080159 | met on the schematic |
+| Band-pass gain at f0 with aen high against aen low, ap open, Q = 1 | at least -0.1, at most 0.1 | -0.00026082 | dB | fast | -0.00026082 | -0.00021031 | met on the schematic |
+| THD at the notch output, 10 uA peak at 200 kHz, Q = 1, aen high | at most -40 | -54.85 | dB | fast | -56 | -54.85 | met on the schematic |
+| Supply current at Q = 1 with the test path off and aen high | at most 1050 | 1025 | uA | tt | 1025 | 1025 | met on the schematic |
 
-The drawn DOCCIII, judged by `signoff run signoff/pelif_docciii.toml` in the same CI run on its extracted netlist (capacitance only): SIGNOFF PASS, with the kit's DRC clean, an LVS match and 1430 fF of extracted wiring.
+The drawn DOCCIII, judged by `signoff run signoff/pelif_docciii.toml` in the same CI run on its extracted netlist (capacitance only): SIGNOFF PASS, with the kit's DRC clean, an LVS match and 1614 fF of extracted wiring.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm | at least -0.5, at most 0.5 | -0.048399 | dB | slow | -0.048399 | -0.016668 | met |
-| Area of the drawn DOCCIII core | no limit | 47252 | um2 | the bounding box of pelif_docciii | 47252 | 47252 | measured (stretch) |
+| DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm | at least -0.5, at most 0.5 | -0.048182 | dB | slow | -0.048182 | -0.013237 | met |
+| Area of the drawn DOCCIII core | no limit | 59966 | um2 | the bounding box of pelif_docciii | 59966 | 59966 | measured (stretch) |
 
 The datasheet (doc/datasheet.rst) has the figures at every corner, the counter, the model, noise and full scale. The crossings that CI leaves out are recorded in runs/crossings.md, where every locked row is met. The project's own rows on the notch and all-pass outputs are judged only at the three corners, and at the crossings some of their figures lie outside those limits: LP against -HP reads -1.72 deg at ss_3v0_hot, +0.91 deg at ff_3v6_cold and -1.25 deg at ff_wcs (limit 0.8), |LP|/|HP| reads +1.79% at ss_3v6_cold (limit 1.5), and the all-pass at Q = 2 is off by +0.98, +0.74, -0.72, -0.57 and -0.55 dB at ss_3v0_hot, ff_wcs, ff_3v6_cold, ss_3v6_cold and ss_bcs (limit 0.5). The notch stays at 31.4 dB or deeper.
 
