@@ -68,9 +68,30 @@ def cap(name, a, b, side, note=""):
     return line + (f"    ; {note}" if note else "")
 
 
+def cmim_pf(side):
+    return f"{1.5e-3 * side * side:.2f} pF"
+
+
+def inverter(n_name, p_name, gate, out):
+    return [
+        mos(n_name, "n", out, gate, "vss", "vss", 1.0, 0.5, 1, "static enable, small"),
+        mos(p_name, "p", out, gate, "vdd", "vdd", 2.0, 0.5, 1),
+    ]
+
+
+def cascode_switch(pass_name, pull_name, kind, gate, line, on, off):
+    """A cascode gate that follows its bias line while on, and is pulled to its rail to cut the copy off."""
+    rail = "vdd" if kind == "p" else "vss"
+    width = 4.0 if kind == "p" else 2.0
+    return [
+        mos(pass_name, kind, gate, on, line, rail, width, 0.5, 1, "passes the cascode bias, carries no DC"),
+        mos(pull_name, kind, gate, off, rail, rail, 2.0, 0.5, 1, "turns the cascode off"),
+    ]
+
+
 class Conveyor:
     def __init__(self, name, title, ports, x_units, sink_units, link_units, follower, balance=None,
-                 p_resistor=P_SIGNAL_R, n_resistor=N_SIGNAL_R, copy_units=2, feedforward=24.0):
+                 p_resistor=P_SIGNAL_R, n_resistor=N_SIGNAL_R, copy_units=2, feedforward=(24.0, "")):
         self.name = name
         self.title = title
         self.ports = ports
@@ -146,7 +167,7 @@ class Conveyor:
             "* Compensation sits between y and vg rather than at ground. It sets the same",
             "* loop bandwidth, but feeds y forward to the follower gate, so x tracks y in",
             "* phase far above the loop's own crossover.",
-            cap("XCF", "y", "vg", self.feedforward),
+            cap("XCF", "y", "vg", *self.feedforward),
         )
         if self.balance:
             self.add(cap("XCC", "vg", "vss", self.balance[0], self.balance[1]))
@@ -207,7 +228,7 @@ class Conveyor:
                 mos(f"XMPZA{suffix}", "p", "pza", "s", f"rza{suffix}", "vdd", **scaled(P_SIGNAL, units)),
             )
             if lead:
-                self.add(cap(f"XCLZA{suffix}", f"rza{suffix}", "vdd", lead[0]))
+                self.add(cap(f"XCLZA{suffix}", f"rza{suffix}", "vdd", lead[0], "as zo" if index == 0 else ""))
         cascode = dict(w=P_CASCODE_W * gain * units / 2, l=CASCODE_L, ng=gain * units)
         self.add(
             mos("XMPZAC", "p", "za", "vbpca", "pza", "pza", **cascode),
@@ -217,12 +238,9 @@ class Conveyor:
             self.add(cap("XCZA", "pza", "vdd", lag[0], lag[1]))
         self.group("za steering: aen high to za, low to zd")
         self.add(
-            mos("XMIA1", "n", "aenb", "aen", "vss", "vss", 1.0, 0.5, 1),
-            mos("XMIA2", "p", "aenb", "aen", "vdd", "vdd", 2.0, 0.5, 1),
-            mos("XMAS1", "p", "vbpca", "aenb", "vbpc", "vdd", 4.0, 0.5, 1),
-            mos("XMAS2", "p", "vbpca", "aen", "vdd", "vdd", 2.0, 0.5, 1),
-            mos("XMAS3", "p", "vbpcd", "aen", "vbpc", "vdd", 4.0, 0.5, 1),
-            mos("XMAS4", "p", "vbpcd", "aenb", "vdd", "vdd", 2.0, 0.5, 1),
+            *inverter("XMIA1", "XMIA2", "aen", "aenb"),
+            *cascode_switch("XMAS1", "XMAS2", "p", "vbpca", "vbpc", "aenb", "aen"),
+            *cascode_switch("XMAS3", "XMAS4", "p", "vbpcd", "vbpc", "aen", "aenb"),
         )
 
     def minus(self, out, label, balance=None, lead=None):
@@ -253,18 +271,15 @@ class Conveyor:
             self.add(
                 *(f"* {line}" for line in reason),
                 "* A capacitor across the copy's degeneration gives it a lead that grows with frequency.",
-                cap(f"XC{tag}N", f"r{out}n", "vss", side),
+                cap(f"XC{tag}N", f"r{out}n", "vss", side, cmim_pf(side)),
             )
 
     def gate_switches(self):
         self.group("zt cascodes shut off unless ten is high")
         self.add(
-            mos("XMIT1", "n", "tenb", "ten", "vss", "vss", 1.0, 0.5, 1),
-            mos("XMIT2", "p", "tenb", "ten", "vdd", "vdd", 2.0, 0.5, 1),
-            mos("XMTS1", "n", "vbnct", "ten", "vbnc", "vss", 2.0, 0.5, 1),
-            mos("XMTS2", "n", "vbnct", "tenb", "vss", "vss", 2.0, 0.5, 1),
-            mos("XMTS3", "p", "vbpct", "tenb", "vbpc", "vdd", 4.0, 0.5, 1),
-            mos("XMTS4", "p", "vbpct", "ten", "vdd", "vdd", 2.0, 0.5, 1),
+            *inverter("XMIT1", "XMIT2", "ten", "tenb"),
+            *cascode_switch("XMTS1", "XMTS2", "n", "vbnct", "vbnc", "ten", "tenb"),
+            *cascode_switch("XMTS3", "XMTS4", "p", "vbpct", "vbpc", "tenb", "ten"),
         )
 
     def text(self, wire_loads):
@@ -322,8 +337,9 @@ def doccii2():
     cell = Conveyor("pelif_doccii2", "DOCCII driving the x part of C2, with a Z- copy and a Z+ copy of gain 4 (DOCCII2)",
                     "vdd vss ib aen y x xs zf zo za zd", x_units=3, sink_units=4, link_units=3,
                     follower=(200.0, 8, "0.6 mS, x pole with 1.3 pF near 70 MHz"),
-                    p_resistor=38.0, n_resistor=57.4, copy_units=1, feedforward=48.0,
-                    balance=(11.0, "0.19 pF: the feedforward alone lifts x over y by 8% near 15 MHz, and HP with it"))
+                    p_resistor=38.0, n_resistor=57.4, copy_units=1,
+                    feedforward=(48.0, "3.5 pF: holds the loop that zf closes through y 6 dB under unity at 6 MHz"),
+                    balance=(11.0, "0.19 pF: the feedforward alone lifts x over y above the band, and HP with it"))
     cell.bias()
     cell.buffer()
     cell.x_stage()

@@ -46,8 +46,8 @@ XMNB vg oa vss vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.6
 * Compensation sits between y and vg rather than at ground. It sets the same
 * loop bandwidth, but feeds y forward to the follower gate, so x tracks y in
 * phase far above the loop's own crossover.
-XCF y vg cap_cmim w=48u l=48u
-XCC vg vss cap_cmim w=11u l=11u    ; 0.19 pF: the feedforward alone lifts x over y by 8% near 15 MHz, and HP with it
+XCF y vg cap_cmim w=48u l=48u    ; 3.5 pF: holds the loop that zf closes through y 6 dB under unity at 6 MHz
+XCC vg vss cap_cmim w=11u l=11u    ; 0.19 pF: the feedforward alone lifts x over y above the band, and HP with it
 
 * x stage: p follower, well on x, folded into the p sense diode
 XMPS xis vbp vdd vdd sg13_hv_pmos w=72u l=6u ng=6 as=22.08p ad=20.88p ps=99.68u pd=75.48u    ; 30 uA into x
@@ -79,7 +79,7 @@ XMNZO nzo vbn vss vss sg13_hv_nmos w=32u l=16u ng=4 as=10.08p ad=9.28p ps=50.52u
 * za: twin of zo for the notch and all-pass
 XRZA1 vdd rza1 vss rppd w=1u l=38u b=0
 XMPZA1 pza s rza1 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCLZA1 rza1 vdd cap_cmim w=14u l=14u
+XCLZA1 rza1 vdd cap_cmim w=14u l=14u    ; as zo
 XRZA2 vdd rza2 vss rppd w=1u l=38u b=0
 XMPZA2 pza s rza2 vdd sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCLZA2 rza2 vdd cap_cmim w=14u l=14u
@@ -93,12 +93,12 @@ XMPZAC za vbpca pza pza sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.
 XMPZDC zd vbpcd pza pza sg13_hv_pmos w=32u l=0.5u ng=4 as=10.08p ad=9.28p ps=50.52u pd=34.32u
 
 * za steering: aen high to za, low to zd
-XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; static enable, small
 XMIA2 aenb aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAS1 vbpca aenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMAS2 vbpca aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAS3 vbpcd aen vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMAS4 vbpcd aenb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS1 vbpca aenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; passes the cascode bias, carries no DC
+XMAS2 vbpca aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turns the cascode off
+XMAS3 vbpcd aen vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; passes the cascode bias, carries no DC
+XMAS4 vbpcd aenb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turns the cascode off
 
 * zf: Z- copy
 XRZFP vdd rzfp vss rppd w=1u l=38u b=0
@@ -115,7 +115,7 @@ XMPZFK kzf vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u 
 * The lag of this copy shrinks the part of C2 that n_in sees as the frequency
 * rises, and HP, which copies the whole of it, grows above f0.
 * A capacitor across the copy's degeneration gives it a lead that grows with frequency.
-XCZFN rzfn vss cap_cmim w=17u l=17u
+XCZFN rzfn vss cap_cmim w=17u l=17u    ; 0.43 pF
 
 * estimated wire loads
 CW1 aenb vss 5f

@@ -79,12 +79,12 @@ XMPZAC za vbpca pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.3
 XMPZDC zd vbpcd pza pza sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 
 * za steering: aen high to za, low to zd
-XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIA1 aenb aen vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; static enable, small
 XMIA2 aenb aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAS1 vbpca aenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMAS2 vbpca aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAS3 vbpcd aen vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMAS4 vbpcd aenb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMAS1 vbpca aenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; passes the cascode bias, carries no DC
+XMAS2 vbpca aen vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turns the cascode off
+XMAS3 vbpcd aen vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; passes the cascode bias, carries no DC
+XMAS4 vbpcd aenb vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turns the cascode off
 
 * y: Z- copy back into y
 XRYP vdd ryp vss rppd w=1u l=47.8u b=0
@@ -101,15 +101,15 @@ XMPYK ky vbp vdd vdd sg13_hv_pmos w=48u l=6u ng=4 as=15.12p ad=13.92p ps=74.52u 
 * The lag of this copy would make the R2 conductance it returns look like a
 * negative capacitance on n_in, which lifts HP above the band.
 * A capacitor across the copy's degeneration gives it a lead that grows with frequency.
-XCYN ryn vss cap_cmim w=20u l=20u
+XCYN ryn vss cap_cmim w=20u l=20u    ; 0.60 pF
 
 * zt cascodes shut off unless ten is high
-XMIT1 tenb ten vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIT1 tenb ten vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; static enable, small
 XMIT2 tenb ten vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTS1 vbnct ten vbnc vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTS2 vbnct tenb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTS3 vbpct tenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMTS4 vbpct ten vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMTS1 vbnct ten vbnc vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; passes the cascode bias, carries no DC
+XMTS2 vbnct tenb vss vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turns the cascode off
+XMTS3 vbpct tenb vbpc vdd sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; passes the cascode bias, carries no DC
+XMTS4 vbpct ten vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; turns the cascode off
 
 * zt: Z+ test copy
 XRZT vdd rzt vss rppd w=1u l=47.8u b=0
