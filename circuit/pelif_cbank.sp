@@ -1,13 +1,13 @@
 * pelif_cbank: trimmed filter capacitor in two parts of 3:1 (C1 joins them, C2 splits them)
 .subckt pelif_cbank ca cb vss trim3 trim2 trim1 trim0
 
-* Every part of the bank is split 3:1, so cb holds a quarter of the whole
-* capacitor at every code and DOCCII2's HP copy of gain 4 stays exact. The fixed
-* parts total 2.84 pF. With the node capacitance that the conveyors add (about
-* 0.3 pF on n_in and x2), typical trims to code 6 or 7, slow near 1 and fast near 13.
+* Every trim step is split 3:1, so cb takes a quarter of what each step adds
+* and DOCCII2's HP copy of gain 4 stays exact at every code. The fixed parts
+* total 2.83 pF. With the node capacitance that the conveyors add, typical
+* trims to code 7, slow to 1 and fast to 13.
 
 * part a, three quarters
-XCA0 ca vss cap_cmim w=37.64u l=37.64u
+XCA0 ca vss cap_cmim w=37.64u l=37.64u    ; 2.13 pF
 XCA1 ca a0 cap_cmim w=8.31u l=8.31u        ; 0.105 pF, with b0 one step of 3.3% on the whole capacitor
 XCA2 ca a1 cap_cmim w=11.78u l=11.78u      ; 0.21 pF
 XCA3 ca a2 cap_cmim w=16.68u l=16.68u      ; 0.42 pF
@@ -18,7 +18,11 @@ XSA2 a2 trim2 vss vss sg13_hv_nmos w=24u l=0.5u ng=3 as=7.36p ad=6.16p ps=37.4u 
 XSA3 a3 trim3 vss vss sg13_hv_nmos w=48u l=0.5u ng=6 as=12.72p ad=11.52p ps=75.36u pd=51.16u
 
 * part b, one quarter
-XCB0 cb vss cap_cmim w=21.67u l=21.67u
+* The fixed part b sits 4 fF under a third of part a. It was drawn 79 fF under,
+* so that x2's own capacitance, which the HP copy multiplies by four, made up the
+* quarter. n_in's device capacitance must reach HP as well, and HP read 7% low at
+* f0 until 57 fF moved from part a to part b, which leaves the total alone.
+XCB0 cb vss cap_cmim w=21.67u l=21.67u    ; 0.70 pF
 XCB1 cb b0 cap_cmim w=4.78u l=4.78u        ; 0.035 pF
 XCB2 cb b1 cap_cmim w=6.78u l=6.78u        ; 0.07 pF
 XCB3 cb b2 cap_cmim w=9.61u l=9.61u        ; 0.14 pF
