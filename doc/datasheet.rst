@@ -471,9 +471,9 @@ each copy keeps its bias and the filter outputs do not move.
 
 A notch or all-pass is only as good as LP and HP agree at f0. A lag on
 DOCCII1's LP copy (1.15 pF at its cascode source) and a lead on DOCCII2's HP
-copy (0.3 pF across each degeneration) bring their phases together, and part
-b of C2 is raised by 0.057 pF for the capacitance of n_in, which HP must copy
-too.
+copy (0.3 pF across each degeneration) bring their phases together, and 0.057 pF
+of C2's fixed part moves from part a to part b for the capacitance of n_in,
+which HP must copy too.
 
 .. list-table::
    :header-rows: 1
@@ -896,14 +896,15 @@ fixed-seed mismatch samples at typical.
 Open items
 ----------
 
-signoff/pending, which CI prints, holds one row: the LP and HP gain match
-at the trimmed f0 reads +1.98% at slow against 1.5%, after three recorded
+signoff/pending, which CI prints, holds one unmet row and the parts of the
+plan not built yet. The unmet row is the LP and HP gain match at the
+trimmed f0, which reads +1.98% at slow against 1.5% after three recorded
 attempts (runs/attempts/lp_hp_gain_match_*.txt, and the design notes). The
 notch, all-pass and phase rows that rest on it are met at every corner.
 DOCCII1, DOCCII2, the bank, the resistor pair, the bias, the test path and
 pelif_aux are still simulated as schematics with estimated wire loads, and
-design-review findings 14 and 15 stay open until they are drawn. The test path's two loops are
-judged by a row of the project's own, at the same 45 degrees as the locked
+design-review findings 14 and 15 stay open until they are drawn. The fourth-order
+cascade is not built yet. The test path's two loops are judged by a row of the project's own, at the same 45 degrees as the locked
 row on the feedback amplifiers, because the filter's stability deck does not
 converge at slow with the test path on. The design notes keep the plan rules
 from which the design departs (net phase of the two paths, the open R1 leg

@@ -348,15 +348,18 @@ HP low from the n_in capacitance
 
 HP copies only the x2 quarter of C2, but n_in also carries about 0.45 pF of
 device and wire capacitance that the notch needs in HP as well. HP read 7%
-low at f0 until part b of C2 was raised by 0.057 pF (XCB0 21.67 um), which
-brings the HP quarter back to a quarter of the whole.
+low at f0 (schematic runs of the ac bench at tt on working copies between
+commits 978c3e8 and 67f2508) until 0.057 pF of C2's fixed part moved from part a to part b
+(XCA0 37.64 um, XCB0 21.67 um), which brings the HP quarter back to a quarter
+of the whole and leaves C2 as it was.
 
 HP rising above f0
 ------------------
 
 With HP corrected at f0, it still rose to 1.03 of the ideal at 4 MHz and
 peaked near 15 MHz. Two causes were found by probing the x2 branch on a
-copy of the filter. DOCCII2's feed-forward capacitor lifts x2 over y by 8%
+copy of the filter (ac runs at tt, all blocks as schematics, on the same
+working copies). DOCCII2's feed-forward capacitor lifts x2 over y by 8%
 near 15 MHz, and DOCCII2's Z- copy lags 5 degrees at 2 MHz, which shrinks the
 part of C2 that n_in sees as the frequency rises. A capacitor from the
 follower gate to vss (XCC) and a 0.43 pF lead across the Z- copy's
@@ -382,7 +385,8 @@ Z- loop 4.3 dB under unity
 --------------------------
 
 The loop that DOCCII2's Z- copy closes through its own y peaked at -4.3 dB
-near 6 MHz at tt. Removing either lead capacitor on n_in moved it by less
+near 6 MHz at tt (stability bench of commit 67f2508, all blocks as
+schematics, and copies of its deck with one capacitor changed). Removing either lead capacitor on n_in moved it by less
 than 1.2 dB, while the compensation of DOCCII2's follower moved it most. The
 feed-forward capacitor went from 36 to 48 um (3.5 pF), which puts the peak at
 -6.8, -6.5 and -7.3 dB at tt, slow and fast (``signoff sim

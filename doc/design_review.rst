@@ -235,10 +235,10 @@ checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
      - serious
      - Each output copy is shaped outside any loop: a 1.15 pF lag on
        DOCCII1's LP copy, a 0.3 pF lead across each degeneration of DOCCII2's
-       gain-4 HP copy, part b of C2 raised by 0.057 pF for the n_in
-       capacitance, and each za copy a twin of its output copy. The notch
-       reads 41.9 to 47.9 dB. The gain match stays open at slow (next
-       column).
+       gain-4 HP copy, 0.057 pF of C2's fixed part moved from part a to
+       part b for the n_in capacitance, and each za copy a twin of its
+       output copy. The notch reads 41.9 to 47.9 dB (CI run of fdcb054). The
+       gain match stays open at slow (next column).
      - project rows lp_hp_gain_match (open, +1.98% at slow after three
        recorded attempts), lp_hp_phase_match, notch_depth, allpass_flat,
        allpass_flat_q2 and allpass_phase at every corner; make balance
@@ -248,7 +248,8 @@ checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
      - Every za current is steered by a cascode pair to pelif_aux or to a
        dump node near mid-supply, so each copy keeps its bias in both states.
        za3 ends inside pelif_aux, and aen has a weak pull-down. The shifts
-       read under 0.001% in f0, 0.012% in Q and 0.001 dB in BP gain at tt.
+       read under 0.002% in f0, 0.011% in Q and 0.0003 dB in BP gain at
+       every corner (CI run of fdcb054).
      - project rows aen_toggle_f0, aen_toggle_q2 and aen_toggle_bp at every
        corner, idd_budget (880 uA) and idd_aen (1050 uA); make aen_toggle
    * - 13: pelif_aux's mirror would carry a two-way signal with no standing
@@ -271,7 +272,9 @@ checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
 While these were built, the test-mode error at fast reached 4.98% of its 5%
 limit on the schematic, because za3 loads the DOCCIII's sense node and the
 test path lags. A 0.86 pF lead across the degeneration of the DOCCIII's test
-copy takes it to 0.56, 0.57 and 1.77% at tt, slow and fast (project row
+copy takes it to 0.56, 0.57 and 1.77% at tt, slow and fast in the CI run
+of fdcb054 (project row
 osc_freq_margin, at most 3%; make testmode_mismatch records 12 mismatch
 samples at fast). The loop that DOCCII2's Z- copy closes through its own y
-now peaks 6.5 dB or more below unity (project row zf_loop_gain_margin).
+now peaks 6.4 dB or more below unity in the same run (project row
+zf_loop_gain_margin).
