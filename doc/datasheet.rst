@@ -582,10 +582,10 @@ The enable edge kicks n_in, so the oscillation reaches 90% of its final swing
 within 0.17 us (it reads 0 us at typical, where the first period already
 swings above the final amplitude). Growth from a small start was simulated
 with n_in damped by a bench switch while the test path starts and released
-over 1 us (``make testmode_start``, bench testmode_small, commit f4ec4f8): at
-slow the oscillation grows from 0.26 mV with a time constant of 1.36 us and
-reaches 90% 8.5 us after release. A start from 20 uV would take under 14 us,
-inside the 50 us allowed.
+over 1 us (``make testmode_start``, bench testmode_small, commit 3679b9a): at
+slow the oscillation grows from 0.35 mV with a time constant of 1.07 us and
+reaches 90% 6.6 us after release, and at fast from 0.35 mV with 1.12 us and
+6.9 us. A start from 20 uV would take under 11 us, inside the 50 us allowed.
 
 The plot shows n_in, osc and the count as the counter puts it out, at
 typical in the signoff run named under Key figures: ten rises at 2 us, the

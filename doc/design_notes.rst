@@ -436,3 +436,15 @@ operating point at slow: gmin and source stepping failed and so did ngspice's
 transient fallback. Starting n_in, n1, x1, x2, x3 and vag at mid-supply with
 .nodeset lets gmin stepping converge, and the nominal LP offset reads -17,
 -0.5 and -52 nA at tt, slow and fast.
+
+A za gain fault that the notch row does not see
+-----------------------------------------------
+
+The first planted fault in the new part, DOCCII2's za copy with three of its
+four units, passed notch_depth in the first CI run of the new rows (commit
+a881281): the notch moved up to about 2.3 MHz, where LP meets the smaller HP,
+and kept 38 dB of depth. The notch row measures ntch at its minimum, so it
+sees a phase error between the twins and not a gain error. The fault is now
+judged by allpass_flat, which it fails by 2.7 dB at slow, and a second fault,
+DOCCII1's za copy without its lag, stands for notch_depth (20.8 dB at slow,
+outputs bench on schematic copies of commit a881281).
