@@ -153,7 +153,8 @@ Key figures
 -----------
 
 Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean
-clone of commit fdcb054 on 2026-12-25. The verdict is SIGNOFF OPEN, because
+clone of commit 03a7cc0 on 2026-12-25. Its figures are the same as those of
+the earlier CI run of fdcb054, from which the plots below were drawn. The verdict is SIGNOFF OPEN, because
 one row is on the open list: abs(LP)/abs(HP) at the trimmed f0 reads +1.98%
 at slow against 1.5% (see Open items). Where names the corner of the worst
 value. signoff prints "on the schematic" for every row with a schematic block

@@ -53,7 +53,7 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit fdcb054 on 2026-12-25, which ended in 21.5 minutes on 8 cores with SIGNOFF OPEN for the filter and SIGNOFF PASS for the drawn DOCCIII. The filter is open on one row alone, which signoff/pending lists beside the parts of the plan not built yet (the cascade, the other blocks drawn, the supply-ripple row): |LP|/|HP| at the trimmed f0 reads +1.98% at slow against 1.5%, after three recorded attempts (runs/attempts/). Only SIGNOFF PASS is signed off. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The rows after the DOCCIII's area are the project's own. The commit after fdcb054 changes only the documents and the plots.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit 03a7cc0 on 2026-12-25, which ended in 21.3 minutes on 8 cores with SIGNOFF OPEN for the filter and SIGNOFF PASS for the drawn DOCCIII. The filter is open on one row alone, which signoff/pending lists beside the parts of the plan not built yet (the cascade, the other blocks drawn, the supply-ripple row): |LP|/|HP| at the trimmed f0 reads +1.98% at slow against 1.5%, after three recorded attempts (runs/attempts/). Only SIGNOFF PASS is signed off. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The rows after the DOCCIII's area are the project's own. Every figure of this table is the same as in the earlier CI run of fdcb054, from which the datasheet's plots were drawn; the commits between changed comments in the netlists, the documents and the records only. The commit after 03a7cc0 changes only this text and the datasheet's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
