@@ -34,9 +34,9 @@ signoff: $(CORE_GDS) | $(READY)
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-# drawn DOCCIII: the GDS, the kit's DRC, LVS and extraction with its own row, then our own rules
-$(CORE_GDS): layout/pelif_docciii.py circuit/pelif_docciii.sp | $(READY)
-	$(LAYOUT_PYTHON) layout/pelif_docciii.py
+# drawn conveyors: each GDS from its tables and the shared drawing code
+build/layout/%.gds: layout/%.py layout/conveyor.py circuit/%.sp | $(READY)
+	$(LAYOUT_PYTHON) layout/$*.py
 
 # the drawing alone, for the layout fault's patched copy, which has no venv
 layout:

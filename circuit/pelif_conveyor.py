@@ -282,22 +282,13 @@ class Conveyor:
             *cascode_switch("XMTS3", "XMTS4", "p", "vbpct", "vbpc", "tenb", "ten"),
         )
 
-    def text(self, wire_loads):
+    def text(self):
         head = [
             f"* {self.name}: {self.title}",
             "* Typed out by circuit/pelif_conveyor.py from its device sizes; edit the script, not this file.",
             f".subckt {self.name} {self.ports}",
         ]
-        tail = []
-        if wire_loads:
-            tail = ["", "* estimated wire loads"]
-            nets = sorted({word for line in self.lines if line and not line.startswith("*")
-                           for word in line.split()[1:5]
-                           if word not in self.ports.split() and "=" not in word
-                           and not word.startswith(("sg13", "rppd", "cap_"))})
-            tail += [f"CW{index} {net} vss 5f" for index, net in enumerate(nets, 1)]
-            tail.append(wire_loads)
-        return "\n".join(head + self.lines + tail + ["", f".ends {self.name}", ""])
+        return "\n".join(head + self.lines + ["", f".ends {self.name}", ""])
 
 
 def docciii():
@@ -354,13 +345,9 @@ def doccii2():
 
 def texts():
     """Each netlist this script writes, by its path."""
-    cells = [
-        (docciii(), ""),
-        (doccii(), "CWX x vss 30f    ; wells of the follower and its cascode, estimated"),
-        (doccii2(), "CWX x vss 80f    ; wells of the follower and its cascode, estimated"),
-    ]
-    # The DOCCIII is drawn, so its wire loads come from extraction.
-    return {HERE / f"{cell.name}.sp": cell.text(x_load if x_load else None) for cell, x_load in cells}
+    # Every conveyor is drawn, so its wire loads come from extraction and the
+    # junction of the follower's well on x is added where the cell is used.
+    return {HERE / f"{cell.name}.sp": cell.text() for cell in (docciii(), doccii(), doccii2())}
 
 
 def main():

@@ -94,41 +94,4 @@ XMNZFC zf vbnc nzf vss sg13_hv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u
 XMPZFKC zf vbpc kzf kzf sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=4.64p ps=33.36u pd=17.16u
 XMPZFK kzf vbp vdd vdd sg13_hv_pmos w=48u l=6u ng=4 as=15.12p ad=13.92p ps=74.52u pd=50.32u    ; cancels the standing 20 uA
 
-* estimated wire loads
-CW1 aenb vss 5f
-CW2 dzf vss 5f
-CW3 fd vss 5f
-CW4 gzf vss 5f
-CW5 kzf vss 5f
-CW6 nl vss 5f
-CW7 nzf vss 5f
-CW8 nzo vss 5f
-CW9 oa vss 5f
-CW10 p0 vss 5f
-CW11 pl vss 5f
-CW12 pza vss 5f
-CW13 pzf vss 5f
-CW14 pzo vss 5f
-CW15 rd vss 5f
-CW16 rnc vss 5f
-CW17 rpc vss 5f
-CW18 rza vss 5f
-CW19 rzfd vss 5f
-CW20 rzfn vss 5f
-CW21 rzfp vss 5f
-CW22 rzo vss 5f
-CW23 s vss 5f
-CW24 sd vss 5f
-CW25 tail vss 5f
-CW26 vbn vss 5f
-CW27 vbnc vss 5f
-CW28 vbp vss 5f
-CW29 vbpc vss 5f
-CW30 vbpca vss 5f
-CW31 vbpcd vss 5f
-CW32 vbt vss 5f
-CW33 vg vss 5f
-CW34 xis vss 5f
-CWX x vss 30f    ; wells of the follower and its cascode, estimated
-
 .ends pelif_doccii

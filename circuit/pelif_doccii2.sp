@@ -117,47 +117,4 @@ XMPZFK kzf vbp vdd vdd sg13_hv_pmos w=24u l=6u ng=2 as=8.16p ad=6.96p ps=49.36u 
 * A capacitor across the copy's degeneration gives it a lead that grows with frequency.
 XCZFN rzfn vss cap_cmim w=17u l=17u    ; 0.43 pF
 
-* estimated wire loads
-CW1 aenb vss 5f
-CW2 dzf vss 5f
-CW3 fd vss 5f
-CW4 gzf vss 5f
-CW5 kzf vss 5f
-CW6 nl vss 5f
-CW7 nzf vss 5f
-CW8 nzo vss 5f
-CW9 oa vss 5f
-CW10 p0 vss 5f
-CW11 pl vss 5f
-CW12 pza vss 5f
-CW13 pzf vss 5f
-CW14 pzo vss 5f
-CW15 rd vss 5f
-CW16 rnc vss 5f
-CW17 rpc vss 5f
-CW18 rza1 vss 5f
-CW19 rza2 vss 5f
-CW20 rza3 vss 5f
-CW21 rza4 vss 5f
-CW22 rzfd vss 5f
-CW23 rzfn vss 5f
-CW24 rzfp vss 5f
-CW25 rzo1 vss 5f
-CW26 rzo2 vss 5f
-CW27 rzo3 vss 5f
-CW28 rzo4 vss 5f
-CW29 s vss 5f
-CW30 sd vss 5f
-CW31 tail vss 5f
-CW32 vbn vss 5f
-CW33 vbnc vss 5f
-CW34 vbp vss 5f
-CW35 vbpc vss 5f
-CW36 vbpca vss 5f
-CW37 vbpcd vss 5f
-CW38 vbt vss 5f
-CW39 vg vss 5f
-CW40 xis vss 5f
-CWX x vss 80f    ; wells of the follower and its cascode, estimated
-
 .ends pelif_doccii2

@@ -55,4 +55,9 @@ CW22 aen vss 20f
 * well and the kit's isolbox diode (runs/x3_node.txt, layout/well_cap.py).
 CWELL3 x3 vss 19.4f
 
+* DOCCII1 and DOCCII2 are simulated as schematics: their x nodes carry the
+* estimated wiring and follower wells.
+CWX1 x1 vss 30f
+CWX2 x2 vss 80f
+
 .ends pelif_filter

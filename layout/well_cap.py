@@ -26,7 +26,7 @@ LABELS = [(8, 25), (10, 25), (30, 25), (50, 25)]
 
 # the y and x nodes sit at half the supply, so each corner has its own bias
 BIASES = {"slow": 1.5, "tt": 1.65, "fast": 1.8}
-ESTIMATE_FF = 30.0
+ESTIMATE_FF = 30.0      # the DOCCIII's x, as the schematic had it before it was drawn
 WINDOW_FF = 10.0
 
 
@@ -167,6 +167,8 @@ def main():
     parser.add_argument("--cell")
     parser.add_argument("--extracted", type=Path, default=ROOT / "build" / "extracted" / "pelif_docciii.spice")
     parser.add_argument("--models", type=Path, default=DIODES)
+    parser.add_argument("--estimate", type=float, default=ESTIMATE_FF,
+                        help="the schematic's estimate of wiring and well on the net, fF")
     args = parser.parse_args()
 
     try:
@@ -182,11 +184,11 @@ def main():
           f"{kit['corner_cjsw'] * 1e18:.2f} aF/um (zero bias)")
     print(f"NWell on {args.net}: {pieces} piece(s), {area:.2f} um2, {perimeter:.2f} um of edge")
     print(f"extracted wiring on {args.net}: {wiring:.2f} fF ({args.extracted})")
-    print(f"{'bias':>10} {'well fF':>8} {'total fF':>9}  against {ESTIMATE_FF:g} +- {WINDOW_FF:g} fF")
+    print(f"{'bias':>10} {'well fF':>8} {'total fF':>9}  against {args.estimate:g} +- {WINDOW_FF:g} fF")
     for name, bias in [("zero", 0.0)] + list(BIASES.items()):
         well = junction_ff(kit, area, perimeter, bias)
         total = wiring + well
-        verdict = "within" if abs(total - ESTIMATE_FF) <= WINDOW_FF else "outside"
+        verdict = "within" if abs(total - args.estimate) <= WINDOW_FF else "outside"
         print(f"{name + f' {bias:.2f} V':>10} {well:8.2f} {total:9.2f}  {verdict}")
     return 0
 
