@@ -41,7 +41,7 @@ x2 vdd 0 ib2 aen y2 x2 xs2 in hp zs zd pelif_doccii2
 xaux vdd 0 iba aen zs za3 zd ntch ap pelif_aux
 xrq vdd 0 x1 x3 vag qsel ten pelif_rq
 xc1 n1c n1c 0 trim3 trim2 trim1 trim0 pelif_cbank
-xrl n1 n1c 0 rppd w=2u l=11.27u b=0
+xrl n1 n1c 0 rppd w=2u l=15.0u b=0
 xc2 in x2 0 trim3 trim2 trim1 trim0 pelif_cbank
 xtp vdd 0 vddd ibt ten zt in osc pelif_testpath
 cw1 in 0 20f
@@ -50,6 +50,8 @@ cw15 n1c 0 5f
 cw3 x1 0 20f
 cw4 x2 0 20f
 cw5 x3 0 20f
+cwell1 x1 0 19.4f
+cwell2 x2 0 37.2f
 cwell3 x3 0 19.4f
 cw6 vag 0 20f
 cw7 zt 0 20f

@@ -4,10 +4,10 @@
 * Every trim step is split 3:1, so cb takes a quarter of what each step adds
 * and DOCCII2's HP copy of gain 4 stays exact at every code. The fixed parts
 * total 2.83 pF. With the node capacitance that the conveyors add, typical
-* trims to code 7, slow to 1 and fast to 13.
+* trims to code 6, slow to 1 and fast to 13.
 
 * part a, three quarters
-XCA0 ca vss cap_cmim w=37.64u l=37.64u    ; 2.13 pF
+XCA0 ca vss cap_cmim w=37.42u l=37.42u    ; 2.10 pF
 XCA1 ca a0 cap_cmim w=8.31u l=8.31u        ; 0.105 pF, with b0 one step of 3.3% on the whole capacitor
 XCA2 ca a1 cap_cmim w=11.78u l=11.78u      ; 0.21 pF
 XCA3 ca a2 cap_cmim w=16.68u l=16.68u      ; 0.42 pF
@@ -18,11 +18,14 @@ XSA2 a2 trim2 vss vss sg13_hv_nmos w=24u l=0.5u ng=3 as=7.36p ad=6.16p ps=37.4u 
 XSA3 a3 trim3 vss vss sg13_hv_nmos w=48u l=0.5u ng=6 as=12.72p ad=11.52p ps=75.36u pd=51.16u
 
 * part b, one quarter
-* The fixed part b sits 4 fF under a third of part a. It was drawn 79 fF under,
-* so that x2's own capacitance, which the HP copy multiplies by four, made up the
-* quarter. n_in's device capacitance must reach HP as well, and HP read 7% low at
-* f0 until 57 fF moved from part a to part b, which leaves the total alone.
-XCB0 cb vss cap_cmim w=21.67u l=21.67u    ; 0.70 pF
+* The fixed part b sits 29 fF over a third of part a, where the schematic had
+* it 79 fF under to leave room for x2's own capacitance. HP needs more than x2
+* gives: n_in's device capacitance must reach HP as well (57 fF moved from part
+* a to part b), and on the drawn DOCCII2 the follower's gate-drain capacitance
+* keeps about 1% of the x current from the copies, and x2 carries 72 fF of
+* wiring and well against the 80 fF estimate, 13 fF of it to vg, which moves
+* with x (25 fF more moved). The total stays 2.83 pF.
+XCB0 cb vss cap_cmim w=22.05u l=22.05u    ; 0.73 pF
 XCB1 cb b0 cap_cmim w=4.78u l=4.78u        ; 0.035 pF
 XCB2 cb b1 cap_cmim w=6.78u l=6.78u        ; 0.07 pF
 XCB3 cb b2 cap_cmim w=9.61u l=9.61u        ; 0.14 pF

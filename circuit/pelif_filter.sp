@@ -50,14 +50,12 @@ CW20 zd vss 20f
 CW21 iba vss 20f
 CW22 aen vss 20f
 
-* The DOCCIII's follower has its NWell on x3. Its junction to the substrate is
-* in neither the MOS model nor the extraction: 19.4 fF at 1.65 V from the drawn
-* well and the kit's isolbox diode (runs/x3_node.txt, layout/well_cap.py).
+* Each conveyor's follower has its NWell on its x node. The junction to the
+* substrate is in neither the MOS model nor the extraction, so it is added
+* here at 1.65 V, from the drawn well and the kit's isolbox diode
+* (layout/well_cap.py, records runs/x1_node.txt, x2_node.txt and x3_node.txt).
+CWELL1 x1 vss 19.4f
+CWELL2 x2 vss 37.2f
 CWELL3 x3 vss 19.4f
-
-* DOCCII1 and DOCCII2 are simulated as schematics: their x nodes carry the
-* estimated wiring and follower wells.
-CWX1 x1 vss 30f
-CWX2 x2 vss 80f
 
 .ends pelif_filter

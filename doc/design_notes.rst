@@ -418,15 +418,17 @@ extracted DOCCIII, commit 67b79e4).
 LP and HP gain spread over the corners
 --------------------------------------
 
-This one is still open. At the trimmed f0, abs(LP)/abs(HP) reads +0.57% at tt,
-+1.98% at slow and -1.36% at fast, against 1.5%. With one corner setting
+With DOCCII1 and DOCCII2 still schematics, this one stayed open. At the trimmed
+f0, abs(LP)/abs(HP) read +0.57% at tt, +1.98% at slow and -1.36% at fast,
+against 1.5%. With one corner setting
 changed at a time, temperature gives most of it (+0.6 points at -20 C) and
 the resistor corner some (+0.35 points at wcs), while LP over Q holds within
 0.1% and HP over Q moves. Removing the lead of DOCCII2's Z- copy or that of
 its HP copy left the temperature term as it was. The term sits in the
 bandwidth of DOCCII2's sense diode, follower and gain-4 copy, whose
 (f/fp)^2 terms at 2 MHz move with the devices' gm. The three attempts are in
-runs/attempts/.
+runs/attempts/. On the drawn conveyors, with part b set again (next note), the
+spread is 2.9 points and the row is met, see below.
 
 Offset bench without an operating point at slow
 -----------------------------------------------
@@ -448,3 +450,50 @@ sees a phase error between the twins and not a gain error. The fault is now
 judged by allpass_flat, which it fails by 2.7 dB at slow, and a second fault,
 DOCCII1's za copy without its lag, stands for notch_depth (20.8 dB at slow,
 outputs bench on schematic copies of commit a881281).
+
+HP low on the drawn DOCCII2
+---------------------------
+
+With DOCCII1 and DOCCII2 drawn and their schematic wire loads dropped,
+abs(LP)/abs(HP) at the trimmed f0 read +2.55%, +4.51% and +0.50% at tt, slow
+and fast (``signoff sim signoff/pelif.toml ac``, extracted conveyors). Two
+things take HP down. x2 carries 72 fF of wiring and well against the 80 fF
+that the schematic assumed, and 13 fF of it couples to vg, which moves with x
+and so draws no current. The follower's gate-drain capacitance also carries
+current from vg into fd, which the copies mirror with the x current, so into
+a capacitive load they read about 1% low. Moving 25 fF of the bank's fixed
+capacitance from part a to part b, with the total unchanged, gives +0.07%,
++1.46% and -1.46%.
+
+DOCCII2's copies read 1% low into a capacitor
+---------------------------------------------
+
+This one is still open. DOCCII2's own row, zo over four times the x current at
+2 MHz with x on its part of C2, reads -0.086, -0.070 and -0.122 dB at tt, slow
+and fast against 0.1 dB. The error is the follower's gate-drain capacitance
+over the load, which a resistive load does not show (-0.015 dB). More fingers
+make it worse, and a 150 um follower meets the row but leaves x2 at 64 fF,
+outside its 80 +- 10 fF. In the filter the error is a fixed part of HP that
+part b of C2 takes up, so the filter's rows stand. The attempts are in
+runs/attempts/doccii2_zo_gain_*.txt.
+
+Dummies sized from the wrong neighbour
+--------------------------------------
+
+The conveyors' drawing gave every dummy one finger of the next device to its
+right, so a dummy that closed a group took the size of whatever followed it.
+In the DOCCIII the closing buffer dummy was drawn at l = 4 um (XMPT's) instead
+of 1 um, and the closing dummy of the n cascode row at 8 um by 0.5 um instead
+of 4 um by 2 um. A dummy now copies the device beside it, the right one only
+where both sides are devices, and an entry can name the device it copies
+(DUMMY=XMNYD). The DOCCIII still passes its own row, and x3 is unchanged.
+
+Bench copies of the filter behind the top level
+-----------------------------------------------
+
+The stability bench and the conveyor design bench each carry their own copy of
+pelif_filter, with the loops opened. Both kept the 1.5 kOhm lead resistor after
+the top level went to 2.0 kOhm for the notch and all-pass outputs, and neither
+had the follower wells on x1 and x2. Both now carry the 2.0 kOhm lead and the
+three well junctions of pelif_filter.
+

@@ -66,7 +66,9 @@ class Plan:
 
     rows: (name, kind, entries) from the bottom up; kind is n, p, cap or res.
     Each entry is one PCell: an instance of the schematic, DUMMY (NMOS, tied
-    to vss), DUMMY:net (PMOS, tied to its well), PTAP, or NTAP:net. An
+    to vss), DUMMY:net (PMOS, tied to its well), PTAP, or NTAP:net. A dummy
+    copies one finger of its neighbour, the right one where both are devices,
+    or of the device named after "=" (DUMMY=XMN1, DUMMY:vdd=XMP1). An
     instance named several times shares its fingers out among its entries,
     which gives the interdigitation and the common centroid.
     fingers: finger counts drawn where they differ from the schematic's ng,
@@ -230,6 +232,18 @@ def finger_width(device, share, plan):
     return device["params"]["w"] / share / fingers_of(device, share, plan)
 
 
+def dummy_model(row, position, devices, copied):
+    if copied:
+        if copied not in devices:
+            raise LayoutError(f"a dummy copies {copied}, which is no device of the schematic")
+        return devices[copied]
+    sides = [row[index] for index in (position + 1, position - 1) if 0 <= index < len(row)]
+    neighbours = [entry for entry in sides if entry in devices]
+    if not neighbours:
+        raise LayoutError(f"a dummy at place {position} of its row has no device beside it")
+    return devices[neighbours[0]]
+
+
 def mos_unit(drawing, plan, device, share, left, bottom, nets, bar_from=None):
     """One MOS PCell. With bar_from, the gate bar of the unit to the left
     carries on across this one, which then needs no contact of its own."""
@@ -360,7 +374,7 @@ def build(plan, schematic, out, list_nets=False, list_spines=False):
     for entry in entries:
         if entry in devices:
             share[entry] += 1
-        elif entry.split(":")[0] not in ("DUMMY", "PTAP", "NTAP"):
+        elif entry.split("=")[0].split(":")[0] not in ("DUMMY", "PTAP", "NTAP"):
             raise LayoutError(f"row entry {entry} is neither a device of {schematic.name} nor a dummy or tap")
     missing = sorted(set(devices) - set(share))
     if missing:
@@ -380,6 +394,7 @@ def build(plan, schematic, out, list_nets=False, list_spines=False):
         mos_boxes = []
         well_boxes = defaultdict(list)
         for position, entry in enumerate(row):
+            entry, _, copied = entry.partition("=")
             head, _, tie = entry.partition(":")
             if row_kind in ("cap", "res"):
                 model = "cap_cmim" if row_kind == "cap" else "rppd"
@@ -419,8 +434,7 @@ def build(plan, schematic, out, list_nets=False, list_spines=False):
                     bar_from = previous.bar_right
                 unit, finger = mos_unit(drawing, plan, device, share[head], x, bottom, device["nodes"], bar_from)
             elif head == "DUMMY":
-                model = next(devices[other] for other in row[position + 1:] + row[position::-1]
-                             if other in devices)
+                model = dummy_model(row, position, devices, copied)
                 params = dict(model["params"], w=finger_width(model, share[model["name"]], plan), ng=1)
                 tie_net = "vss" if row_kind == "n" else tie
                 dummy = {"name": entry, "model": model["model"], "params": params}

@@ -32,7 +32,7 @@ ROWS = [
         "XRYN", "XRYD", "XRNC",
     ]),
     ("ncascode", "n", [
-        "XMFC", "XMNYC", "DUMMY", "XMNYD", "XMNY", "XMNY", "XMNYD", "DUMMY", "XMNYDC", "XMNLC", "XMNCD",
+        "XMFC", "XMNYC", "DUMMY", "XMNYD", "XMNY", "XMNY", "XMNYD", "DUMMY=XMNYD", "XMNYDC", "XMNLC", "XMNCD",
         "XMNZCC", "XMNBPC", "XMNZTC", "XMTS1", "XMTS2", "XMIT1", "XMIA1",
     ]),
     ("pcascode", "p", [

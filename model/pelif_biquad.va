@@ -2,7 +2,9 @@
 // Each conveyor copies alpha times its y voltage to x behind Zx, which is rx in
 // series with lx and rox in parallel, and its copies give beta (Z+) or gamma
 // (Z-) times the follower current that leaves Zx, clipped where the sense
-// current runs out. Gains carry their phase at 2 MHz as one pole, or as one
+// current runs out. The notch and all-pass outputs sink what the za copies
+// bring to pelif_aux, each fitted as one gain from a follower current to an
+// output, and carry nothing with aen low. Gains carry their phase at 2 MHz as one pole, or as one
 // zero where they lead. The parameters come from pelif.model, which fits them
 // to the transistors at one corner.
 
@@ -20,9 +22,9 @@
     end else \
         I(state, vss) <+ V(state, vss) - (gain) * ((u) - (tau) * ddt(u));
 
-module pelif_biquad(vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0);
-    inout vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0;
-    electrical vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0;
+module pelif_biquad(vdd, vss, in, lp, bp, hp, ntch, ap, qsel, trim3, trim2, trim1, trim0, aen);
+    inout vdd, vss, in, lp, bp, hp, ntch, ap, qsel, trim3, trim2, trim1, trim0, aen;
+    electrical vdd, vss, in, lp, bp, hp, ntch, ap, qsel, trim3, trim2, trim1, trim0, aen;
 
     // filter nodes
     electrical n1, n1c, x3, x1, x2;
@@ -31,6 +33,8 @@ module pelif_biquad(vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0);
     // alpha, copy and y-feed states
     electrical buf3, buf1, buf2, copy3c, copy3b, copy3y, copy1f, copy1o, copy2f, copy2o;
     electrical feed1, feed2;
+    // za copies through pelif_aux
+    electrical aux1n, aux2n, aux1a, aux2a, aux3a;
 
     // DOCCIII: y on n_in, x into R2, zc into n1, bp out, Z- copy back into y
     parameter real a3 = 1.0;
@@ -76,6 +80,18 @@ module pelif_biquad(vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0);
     parameter real tf2 = 10e-9 from (0:inf);
     parameter real il2 = 10e-6 from (0:inf);
     parameter real ih2 = 10e-6 from (0:inf);
+
+    // za copies through pelif_aux: ntch sinks ILP + IHP, ap sinks ILP + IHP - IBP
+    parameter real b1n = 1.0;
+    parameter real t1n = 0.0;
+    parameter real b2n = 4.0;
+    parameter real t2n = 0.0;
+    parameter real b1a = 1.0;
+    parameter real t1a = 0.0;
+    parameter real b2a = 4.0;
+    parameter real t2a = 0.0;
+    parameter real b3a = 1.0;
+    parameter real t3a = 0.0;
 
     // clip knee as a fraction of each limit
     parameter real knee = 0.05 from (0:1);
@@ -129,7 +145,7 @@ module pelif_biquad(vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0);
     parameter real ctc2 = 2e-9;
     parameter real tnom = 27.0;
 
-    real vag, dt, rscale, cscale, q2, code0, code1, code2, code3;
+    real vag, dt, rscale, cscale, q2, code0, code1, code2, code3, enable;
     real r1, r2, cr1, cr2, part_a, part_b;
     real if3, if1, if2, is3, is1, is2;
 
@@ -162,6 +178,7 @@ module pelif_biquad(vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0);
         code1 = V(trim1, vss) > vag ? 1.0 : 0.0;
         code2 = V(trim2, vss) > vag ? 1.0 : 0.0;
         code3 = V(trim3, vss) > vag ? 1.0 : 0.0;
+        enable = V(aen, vss) > vag ? 1.0 : 0.0;
 
         // passives at the simulation temperature
         dt = $temperature - `P_CELSIUS0 - tnom;
@@ -214,6 +231,15 @@ module pelif_biquad(vdd, vss, in, lp, bp, hp, qsel, trim3, trim2, trim1, trim0);
         I(vss, lp) <+ V(copy1o, vss) / `SCALE;
         I(in, vss) <+ V(copy2f, vss) / `SCALE;
         I(vss, hp) <+ V(copy2o, vss) / `SCALE;
+
+        // notch and all-pass
+        `FIRST_ORDER(aux1n, b1n, t1n, `SCALE * is1)
+        `FIRST_ORDER(aux2n, b2n, t2n, `SCALE * is2)
+        `FIRST_ORDER(aux1a, b1a, t1a, `SCALE * is1)
+        `FIRST_ORDER(aux2a, b2a, t2a, `SCALE * is2)
+        `FIRST_ORDER(aux3a, b3a, t3a, `SCALE * is3)
+        I(ntch, vss) <+ enable * (V(aux1n, vss) + V(aux2n, vss)) / `SCALE;
+        I(ap, vss) <+ enable * (V(aux1a, vss) + V(aux2a, vss) - V(aux3a, vss)) / `SCALE;
 
         // The DOCCIIs' y pins also draw a little of the follower current, through
         // the compensation capacitor from y to the follower gate, as a derivative

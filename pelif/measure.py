@@ -18,6 +18,7 @@ from .response import (
     phase_deg_at,
     response_error_db,
 )
+from .response import Section, cascade_bandpass, cascade_error_db, lowpass_q, ratio_f0, ratio_q
 from .trim import TrimChoice, choose_trim
 from .waveform import Oscillation, oscillation, settle_time, start_time, thd_db
 
@@ -46,4 +47,10 @@ __all__ = [
     "response_error_db",
     "start_time",
     "thd_db",
+    "Section",
+    "cascade_bandpass",
+    "cascade_error_db",
+    "lowpass_q",
+    "ratio_f0",
+    "ratio_q",
 ]

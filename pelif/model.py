@@ -3,7 +3,8 @@
 signoff runs `python3 -m pelif.model` once per corner. It picks the trim code
 as the filter's benches do, measures each conveyor, the banks, the resistor
 pair and the lead resistor at the corner, writes the fitted model card into
-the run folder, and compares the model's band-pass f0 with the filter's.
+the run folder, and compares the model's band-pass f0 and all-pass phase with
+the filter's.
 `python3 -m pelif.model records` makes the records of make model from such a
 run folder.
 """
@@ -19,9 +20,9 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import fit, measure
-from .bench import (TOP, BenchError, Corner, ac_response, code_bits, deck, report, run_ngspice, spice_deck, testbench,
-                    trim_search)
+from . import cascade, fit, measure
+from .bench import (TOP, BenchError, Corner, ac_outputs, ac_response, code_bits, deck, report, run_ngspice, spice_deck,
+                    testbench, trim_search)
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "pelif_biquad.va"
@@ -29,6 +30,7 @@ MODEL_CARD = "pelif_biquad_fit.sp"
 MODEL_NAME = "pelif_fit"
 EXTRA_LOAD = 20e3
 BANK_CODES = (0, 1, 2, 4, 8)
+ALLPASS_POINTS = {0.25: "f0_over_4", 1.0: "f0", 4.0: "4f0"}
 SWEEP = (-100e-6, 50e-6, 0.5e-6)
 
 # Conveyors by the digit of their instance in pelif_filter: copies (+1 for Z+, -1 for Z-) and the main copy
@@ -37,6 +39,12 @@ CONVEYORS = {
     "1": dict(copies={"zf": -1, "zo": 1}, main="zf"),
     "2": dict(copies={"zf": -1, "zo": 1}, main="zf"),
 }
+
+# za copies through pelif_aux, by conveyor: the sign of each output's current
+# out of its pin against the follower current, since both outputs sink
+AUX_COPIES = {"1": {"ntch": -1, "ap": -1}, "2": {"ntch": -1, "ap": -1}, "3": {"ap": 1}}
+AUX_PARAMETERS = {("1", "ntch"): "b1n", ("2", "ntch"): "b2n", ("1", "ap"): "b1a", ("2", "ap"): "b2a",
+                  ("3", "ap"): "b3a"}
 
 # Design ratio of every copy: DOCCII2's HP copy carries the whole of C2's current
 COPY_RATIOS = {("3", "zc"): 1.0, ("3", "bp"): 1.0, ("3", "y"): 1.0, ("1", "zf"): 1.0, ("1", "zo"): 1.0,
@@ -111,7 +119,6 @@ def blocks_circuit(code, top):
         "rref vdd iref 10meg",
         "cref vdd iref 1p",
         "xbias vdd 0 iref ib3 ib1 ib2 ibt iba vag vag pelif_bias",
-        "rba iba 0 50k",
         "",
         "* static controls, Q = 1 and the trimmed code",
         "vq qsel 0 0",
@@ -126,13 +133,13 @@ def blocks_circuit(code, top):
         "vy1 y1 0 dc {vdd/2} ac 0",
         "vy2 y2 0 dc {vdd/2} ac 0",
         "x3 vdd 0 ib3 ten aen y3 x3 x3 zc3 bp3 zt3 za3 zd pelif_docciii",
-        "x1 vdd 0 ib1 aen y1 x1 x1 zf1 zo1 za1 zd pelif_doccii",
-        "x2 vdd 0 ib2 aen y2 x2 x2 zf2 zo2 za2 zd pelif_doccii2",
-        "* za steered to the dump, as with aen low in the filter",
+        "x1 vdd 0 ib1 aen y1 x1 x1 zf1 zo1 zs zd pelif_doccii",
+        "x2 vdd 0 ib2 aen y2 x2 x2 zf2 zo2 zs zd pelif_doccii2",
+        "* za copies into pelif_aux as in the filter, the dump held at mid-supply",
         "vzd zd mid 0",
-        "rza3 za3 mid 1k",
-        "rza1 za1 mid 1k",
-        "rza2 za2 mid 1k",
+        "xaux vdd 0 iba aen zs za3 zd ntch ap pelif_aux",
+        "vntch ntch mid 0",
+        "vap ap mid 0",
     ]
     lines += [f"v{pin} {pin} mid dc 0 ac 0" for pin in ("zc3", "bp3", "zf1", "zo1", "zf2", "zo2")]
     lines += [
@@ -201,7 +208,7 @@ def write_vectors(name, vectors):
     return lines
 
 
-def blocks_control():
+def blocks_control(vdd):
     point = "ac lin 1 2e6 2e6"
     lines = []
 
@@ -213,6 +220,13 @@ def blocks_control():
         lines += [f"alter rt{k} resistance = {EXTRA_LOAD:g}", both]
         lines += write_vectors(f"conveyor{k}_extra", conveyor_vectors(k))
         lines += [f"alter rt{k} resistance = 1e12", f"alter vy{k} ac = 0"]
+
+    # the za copies through pelif_aux, with aen high
+    lines.append(f"alter vaen dc = {vdd:g}")
+    for k in ("3", "1", "2"):
+        vectors = dict(conveyor_vectors(k), ntch="i(vntch)", ap="i(vap)")
+        lines += [f"alter vy{k} ac = 1", both, *write_vectors(f"aux{k}", vectors), f"alter vy{k} ac = 0"]
+    lines.append("alter vaen dc = 0")
 
     # The resistor pairs share vag with each other, so each is driven alone. The
     # other pins meet only at supplies and are driven together.
@@ -249,7 +263,7 @@ def blocks_control():
 
 def characterise(corner, code, top):
     text = deck(f"model blocks at {corner.name}, code {code}", corner.header, corner.netlist,
-                blocks_circuit(code, top), "set num_threads=1\n" + blocks_control())
+                blocks_circuit(code, top), "set num_threads=1\n" + blocks_control(corner.vdd))
     run_ngspice(corner.folder, "blocks", text)
     return read_blocks(corner.folder)
 
@@ -267,6 +281,14 @@ def read_blocks(folder):
     for k, spec in CONVEYORS.items():
         conveyors[k] = fit.fit_conveyor(table(f"conveyor{k}_base"), table(f"conveyor{k}_extra"),
                                         spec["main"], spec["copies"])
+    aux = {}
+    for k, outputs in AUX_COPIES.items():
+        conveyor = conveyors[k]
+        run = fit._rows(table(f"aux{k}"), ("vx", "il", "ntch", "ap"), (fit.LOW_FREQ, fit.FREQ), f"aux{k}")
+        follower = run["il"][1] + (conveyor.gx + 1j * fit.OMEGA * conveyor.cx) * run["vx"][1]
+        for output, sign in outputs.items():
+            aux[k, output] = fit.gain(run[output][1] / follower, sign, f"{output} from conveyor {k}")
+
     clips = {}
     for k in ("3", "1", "2"):
         sweep = measure.read_table(folder / f"clip{k}.txt", required=("i-sweep", "ifollow", "iz"))
@@ -283,7 +305,7 @@ def read_blocks(folder):
     for part in ("ca", "cb"):
         values = [port(f"{part}{code}")[1] for code in BANK_CODES]
         banks[part] = fit.fit_bank(BANK_CODES, values)
-    return dict(conveyors=conveyors, clips=clips, ports=ports, resistors=resistors, banks=banks)
+    return dict(conveyors=conveyors, aux=aux, clips=clips, ports=ports, resistors=resistors, banks=banks)
 
 
 # Model card
@@ -313,6 +335,9 @@ def model_parameters(blocks, top, temp):
             params[label] = copy.dc
             params["t" + label[1:]] = copy.tau
         params[f"kc{k}"], params[f"tf{k}"] = fit.feed_terms(conveyors[k].y_return)
+    for key, label in AUX_PARAMETERS.items():
+        params[label] = blocks["aux"][key].dc
+        params["t" + label[1:]] = blocks["aux"][key].tau
 
     # node admittances: the conveyors' own pins, the passives' parasitics and the wire loads
     g_in = conveyors["3"].y_conductance + conveyors["2"].y_conductance + ports["zf1"][0] + ports["zf2"][0] + ports["inj"][0]
@@ -365,19 +390,43 @@ def compile_model(folder):
 # Model runs
 
 WRAPPER = """.subckt pelif_filter_model vdd vss vddd iref in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 ten aen osc
-nbiquad vdd vss in lp bp hp qsel trim3 trim2 trim1 trim0 {model}
+nbiquad vdd vss in lp bp hp ntch ap qsel trim3 trim2 trim1 trim0 aen {model}
 * pins the model leaves out
 riref iref vss 100k
 rosc osc vss 1meg
-rntch ntch vss 1meg
-rap ap vss 1meg
-raen aen vss 1meg
 .ends pelif_filter_model"""
 
 
-def model_testbench(code, qsel, source=None):
+CASCADE_WRAPPER = """.subckt pelif_filter4_model vdd vss vddd irefa irefb in lpa hpa lpb bpb hpb qsela qselb
++ trima3 trima2 trima1 trima0 trimb3 trimb2 trimb1 trimb0 tena tenb osca oscb
+xa vdd vss vddd irefa in lpa bpa hpa vss vss qsela trima3 trima2 trima1 trima0 tena vss osca pelif_filter_model
+xb vdd vss vddd irefb bpa lpb bpb hpb vss vss qselb trimb3 trimb2 trimb1 trimb0 tenb vss oscb pelif_filter_model
+cw1 bpa vss 20f
+.ends pelif_filter4_model"""
+
+
+def cascade_testbench(codes, qsel):
+    """The cascade's own testbench with two model sections in place of the transistors."""
+    text, count = re.subn(rf"(?m)^\.include {re.escape(str(cascade.TOP))}$\n?", "", cascade.testbench(codes, qsel=qsel))
+    text, replaced = re.subn(r"pelif_filter4$", "pelif_filter4_model", text)
+    if count != 1 or replaced != 1:
+        raise BenchError("the cascade's testbench has no pelif_filter4 to replace")
+    return "\n".join([WRAPPER.format(model=MODEL_NAME), CASCADE_WRAPPER, text])
+
+
+def model_cascade_ac(corner, osdi, card, codes, qsel, name):
+    control = "\n".join([f"ac {cascade.AC_SWEEP}", *cascade.output_lets(cascade.OUTPUTS),
+                         f"wrdata {name}.txt {' '.join(cascade.OUTPUTS)}"])
+    text = model_deck(f"model cascade AC at {corner.name}, code {codes['a']} in both, qsel {qsel}", corner, osdi,
+                      card, cascade_testbench(codes, qsel), control)
+    run_ngspice(corner.folder, name, text)
+    table = measure.read_table(corner.folder / f"{name}.txt", required=("frequency", *cascade.OUTPUTS))
+    return table["frequency"], table
+
+
+def model_testbench(code, qsel, source=None, aen=0):
     """The filter's own testbench with the model in place of the transistors, and optionally another input."""
-    text = testbench(code, qsel=qsel)
+    text = testbench(code, qsel=qsel, aen=aen)
     text, count = re.subn(r"pelif_filter$", "pelif_filter_model", text)
     if count != 1:
         raise BenchError("the filter's testbench has no pelif_filter instance to replace")
@@ -401,20 +450,24 @@ def model_deck(title, corner, osdi, card, circuit, control):
     return spice_deck(title, head, circuit, "\n".join([f"pre_osdi {osdi}", "set num_threads=1", control]))
 
 
-def model_ac(corner, osdi, card, code, qsel, name, sweep="dec 100 1e5 2e7"):
-    control = "\n".join([
-        f"ac {sweep}",
-        "let lp_re = real(i(vlp))", "let lp_im = imag(i(vlp))",
-        "let bp_re = real(i(vbp))", "let bp_im = imag(i(vbp))",
-        "let hp_re = real(i(vhp))", "let hp_im = imag(i(vhp))",
-        f"wrdata {name}.txt lp_re lp_im bp_re bp_im hp_re hp_im",
-    ])
-    text = model_deck(f"model AC at {corner.name}, code {code}, qsel {qsel}", corner, osdi, card,
-                      model_testbench(code, qsel), control)
+def model_outputs(corner, osdi, card, code, qsel, name, sweep="dec 100 1e5 2e7", outputs=("lp", "bp", "hp"), aen=0):
+    """AC run of the model: the frequencies and a dict of each output's complex current."""
+    lets = []
+    for out in outputs:
+        lets += [f"let {out}_re = real(i(v{out}))", f"let {out}_im = imag(i(v{out}))"]
+    columns = " ".join(f"{out}_re {out}_im" for out in outputs)
+    control = "\n".join([f"ac {sweep}", *lets, f"wrdata {name}.txt {columns}"])
+    text = model_deck(f"model AC at {corner.name}, code {code}, qsel {qsel}, aen {aen}", corner, osdi, card,
+                      model_testbench(code, qsel, aen=aen), control)
     run_ngspice(corner.folder, name, text)
-    table = measure.read_table(corner.folder / f"{name}.txt")
-    return (table["frequency"], table["lp_re"] + 1j * table["lp_im"], table["bp_re"] + 1j * table["bp_im"],
-            table["hp_re"] + 1j * table["hp_im"])
+    table = measure.read_table(corner.folder / f"{name}.txt",
+                               required=("frequency", *(f"{out}_{part}" for out in outputs for part in ("re", "im"))))
+    return table["frequency"], {out: table[f"{out}_re"] + 1j * table[f"{out}_im"] for out in outputs}
+
+
+def model_ac(corner, osdi, card, code, qsel, name, sweep="dec 100 1e5 2e7"):
+    f, out = model_outputs(corner, osdi, card, code, qsel, name, sweep)
+    return f, out["lp"], out["bp"], out["hp"]
 
 
 # Bench
@@ -481,6 +534,26 @@ def run(corner):
     report("model_q2", model.q)
     report("transistor_q2", transistor.q)
     report("code", choice.code)
+
+    # all-pass phase at f0/4, f0 and 4 f0 of the transistors' trimmed f0, Q = 1
+    f0 = figures[0][0].f0
+    f_transistor, transistor = ac_outputs(corner, choice.code, 0, "filter_ap", aen=1, outputs=("ap",))
+    f_model, model = model_outputs(corner, osdi, card, choice.code, 0, "model_ap", outputs=("ap",), aen=1)
+    for ratio in ALLPASS_POINTS:
+        phases = (measure.phase_deg_at(f_model, model["ap"], ratio * f0),
+                  measure.phase_deg_at(f_transistor, transistor["ap"], ratio * f0))
+        report("ap_phase_error_deg", (phases[0] - phases[1] + 180.0) % 360.0 - 180.0)
+        report(f"ap_phase_{ALLPASS_POINTS[ratio]}_deg", phases[1])
+
+    # centre of the cascade's bpb, Q = 2 in both sections at the filter's trimmed code
+    codes = {section: choice.code for section in cascade.SECTIONS}
+    f, out = cascade.ac_outputs(corner, codes, 1, "filter4_q2")
+    transistor_centre = measure.bandpass_peak(f, out["bpb"]).f0
+    f, out = model_cascade_ac(corner, osdi, card, codes, 1, "model4_q2")
+    model_centre = measure.bandpass_peak(f, out["bpb"]).f0
+    report("cascade_centre_error_pct", measure.freq_error_pct(model_centre, transistor_centre))
+    report("model_cascade_centre_hz", model_centre, 7)
+    report("transistor_cascade_centre_hz", transistor_centre, 7)
 
     # every copy against its design ratio, as a magnitude at 2 MHz
     for (k, name), ratio in COPY_RATIOS.items():

@@ -81,6 +81,25 @@ def notch_allpass(outputs_folder, out_folder):
         plt.close(fig)
 
 
+def cascade(cascade_folder, out_path):
+    """bpb of the cascade at Q = 2 and Q = 1 in both sections, with lpb and hpb at Q = 2."""
+    fig, axis = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    curves = (("cascade_q2.txt", "bpb", "bpb, Q = 2", "-"), ("cascade_q1.txt", "bpb", "bpb, Q = 1", "--"),
+              ("cascade_q2.txt", "lpb", "lpb, Q = 2", ":"), ("cascade_q2.txt", "hpb", "hpb, Q = 2", ":"))
+    for name, output, label, style in curves:
+        table = measure.read_table(cascade_folder / name, required=("frequency", output))
+        axis.semilogx(table["frequency"], 20 * np.log10(np.abs(table[output])), style, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output / input current (dB)")
+    axis.set_ylim(-60, 10)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("pelif_filter4, both sections trimmed, typical (signoff run)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out_path)
+    plt.close(fig)
+
+
 def counter_value(table):
     """The counter's count at each time point, from its twelve output bits as voltages."""
     names = [f"v(cnt_c{bit})" for bit in range(12)]
@@ -235,6 +254,7 @@ def main(argv):
                 out / "testmode_tt.png", "Pelif test mode and the count read from it, typical (signoff run)")
     trim_codes(spec / "trim", out / "trim_codes.png")
     notch_allpass(spec / "outputs" / "tt", out)
+    cascade(spec / "cascade" / "tt", out / "cascade_tt.png")
     thd_amplitude(runs / "fullscale_slow.txt", runs / "model_thd_tt.txt", spec / "thd", out / "thd_amplitude.png")
     return 0
 

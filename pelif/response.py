@@ -262,3 +262,97 @@ def _interpolate_phase(f, phase, f_at, name):
         raise MeasurementError(
             f"{name}: {f_at:.6g} Hz lies outside the sweep ({f[0]:.6g} to {f[-1]:.6g} Hz)")
     return float(np.interp(math.log10(f_at), np.log10(f), phase))
+
+
+# Sections of a cascade, each from its own outputs
+
+class Section(NamedTuple):
+    f0: float
+    q: float
+
+
+def ratio_f0(f, lp, hp):
+    """f0 of a biquad from its LP and HP outputs: where |hp/lp| crosses 1.
+
+    hp/lp is -(f/f0)^2 whatever drives the biquad, so a section inside a
+    cascade can be measured from its own pins. The ratio must cross 1
+    exactly once, upwards, inside the sweep.
+    """
+    f, lp_db = _sweep(f, lp, "lp")
+    _, hp_db = _sweep(f, hp, "hp")
+    ratio_db = hp_db - lp_db
+
+    above = ratio_db >= 0.0
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if changes.size == 0:
+        raise MeasurementError(
+            f"|hp/lp| stays {'above' if above[0] else 'below'} 1 over the sweep, so f0 is not inside it")
+    if changes.size > 1:
+        raise MeasurementError(f"|hp/lp| crosses 1 {changes.size} times, so f0 is not unique")
+    j = int(changes[0])
+    if not above[j + 1]:
+        raise MeasurementError(f"|hp/lp| falls through 1 near {f[j]:.6g} Hz, so lp and hp are swapped")
+
+    # The ratio rises at 40 dB a decade, so a straight line in log f is exact.
+    x = np.log10(f)
+    return float(10.0 ** _crossing(x, ratio_db, j, j + 1, 0.0))
+
+
+def lowpass_q(f, lp, f0, f_ref):
+    """Q of a biquad from its LP output alone: |lp| at f0 against |lp| at f_ref below it.
+
+    For the ideal LP of any passband gain, m = |lp(f0)|/|lp(f_ref)| and
+    x = f_ref/f0 give Q = sqrt(m^2 - x^2)/(1 - x^2), which is exact, so
+    f_ref need not lie far under f0.
+    """
+    f0 = as_scalar(f0, "f0", positive=True)
+    f_ref = as_scalar(f_ref, "f_ref", positive=True)
+    if f_ref >= f0:
+        raise MeasurementError(f"f_ref ({f_ref:.6g} Hz) must lie below f0 ({f0:.6g} Hz)")
+    f, db = _sweep(f, lp, "lp")
+    m = 10.0 ** ((_interpolate_db(f, db, f0, "lp") - _interpolate_db(f, db, f_ref, "lp")) / 20.0)
+    x = f_ref / f0
+    if m <= x:
+        raise MeasurementError(f"|lp| at f0 is {m:.4g} times that at f_ref, under {x:.4g}, which no biquad gives")
+    return float(math.sqrt(m * m - x * x) / (1.0 - x * x))
+
+
+def ratio_q(f, lp, bp, f0):
+    """Q of a biquad from its LP and BP outputs: bp/lp is s/(w0 Q), so |bp/lp| is 1/Q at f0."""
+    f0 = as_scalar(f0, "f0", positive=True)
+    f, _ = _sweep(f, lp, "lp")
+    _sweep(f, bp, "bp")
+    ratio = np.asarray(bp) / np.asarray(lp)
+    _, ratio_db = _sweep(f, ratio, "bp/lp")
+    return float(10.0 ** (-_interpolate_db(f, ratio_db, f0, "bp/lp") / 20.0))
+
+
+def cascade_bandpass(f, sections):
+    """Complex product of the ideal band-pass biquads of the sections, each of unity peak gain."""
+    if len(sections) == 0:
+        raise MeasurementError("a cascade needs at least one section")
+    product = np.ones(np.shape(f), dtype=complex)
+    for f0, q in sections:
+        product = product * ideal_biquad(f, f0, q)[1]
+    return product
+
+
+def cascade_error_db(f, bp, sections, f_centre):
+    """Worst |measured - ideal| in dB of a cascade's band-pass at f_centre/4, f_centre and 4 f_centre.
+
+    The ideal is the product of the sections' ideal band-pass biquads, so a
+    gain error at the centre counts as well as the shape. Returns
+    (error_db, point, errors_db) with point one of "f0/4", "f0", "4f0".
+    """
+    f_centre = as_scalar(f_centre, "f_centre", positive=True)
+    f, db = _sweep(f, bp, "bp")
+    points = (("f0/4", f_centre / 4.0), ("f0", f_centre), ("4f0", 4.0 * f_centre))
+
+    errors = {}
+    for name, f_at in points:
+        measured = _interpolate_db(f, db, f_at, "bp")
+        ideal = cascade_bandpass(np.array([f_at]), sections)[0]
+        errors[name] = measured - 20.0 * math.log10(abs(ideal))
+
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    return ResponseError(abs(errors[worst]), worst, errors)

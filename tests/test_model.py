@@ -242,6 +242,24 @@ def test_model_is_the_ideal_biquad(tmp_path):
     assert peak.q == pytest.approx(math.sqrt(6.1e-12 / inductor) / (1 / 40e3 + 1 / 2e6), rel=5e-3)
 
 
+def test_notch_and_allpass_sink_the_sums_and_stop_with_aen_low(tmp_path):
+    card = tmp_path / "card.sp"
+    card.write_text(f".model pelif_fit pelif_biquad {' '.join(f'{k}={v:g}' for k, v in IDEAL.items())}\n")
+    osdi = model.compile_model(tmp_path)
+    corner = type("Corner", (), {"name": "test", "folder": tmp_path, "header": ".temp 27\n.param vdd=3.3 vddd=1.2"})
+    outputs = ("lp", "bp", "hp", "ntch", "ap")
+
+    f, on = model.model_outputs(corner, osdi, card, 0, 0, "aux_on", outputs=outputs, aen=1)
+    assert np.max(np.abs(on["ntch"] + on["lp"] + on["hp"])) < 1e-3 * np.max(np.abs(on["lp"]))
+    assert np.max(np.abs(on["ap"] + on["lp"] + on["hp"] - on["bp"])) < 1e-3 * np.max(np.abs(on["lp"]))
+    # the bench's 2 MOhm on n_in adds damping, which takes a few percent off |ap| near f0
+    assert np.abs(on["ap"]) == pytest.approx(np.ones_like(f), rel=4e-2)
+
+    f, off = model.model_outputs(corner, osdi, card, 0, 0, "aux_off", outputs=outputs, aen=0)
+    assert np.max(np.abs(off["ntch"])) < 1e-9 and np.max(np.abs(off["ap"])) < 1e-9
+    assert np.abs(off["lp"]) == pytest.approx(np.abs(on["lp"]), rel=1e-6)
+
+
 def test_copy_gain_and_resistor_temperature_move_f0(tmp_path):
     f0 = 1.0 / (2 * math.pi * 20e3 * math.sqrt(4e-12 * 4.1e-12))
 

@@ -47,11 +47,15 @@ xrq vdd 0 l1 l3 vag qsel ten pelif_rq
 xc2 mid l2 0 trim3 trim2 trim1 trim0 pelif_cbank
 * the C1 lead: series rppd and the C1 bank, driven alone
 vlead tl 0 dc {vdd/2} ac 0
-xrlp tl tl2 0 rppd w=2u l=11.27u b=0
+xrlp tl tl2 0 rppd w=2u l=15.0u b=0
 xc1p tl2 tl2 0 trim3 trim2 trim1 trim0 pelif_cbank
 cw3 x3 0 20f
 cw1 x1 0 20f
 cw2 x2 0 20f
+* follower well junctions, as pelif_filter adds them
+cwell3 x3 0 19.4f
+cwell1 x1 0 19.4f
+cwell2 x2 0 37.2f
 
 * A 1 TOhm shunt on every node lets the operating point converge at Q = 2; it draws under 4 pA.
 .option method=gear reltol=1e-4 rshunt=1e12
