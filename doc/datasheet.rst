@@ -549,6 +549,74 @@ plots``):
 .. image:: ntch_tt.png
 .. image:: ap_tt.png
 
+Fourth-order cascade
+--------------------
+
+pelif_filter4 (circuit/pelif_filter4.sp) is a top cell of two pelif_filter
+sections, A and B, with A's bp driving B's in. The filter's outputs are
+high-impedance current sources and its input takes a current, so a section
+drives the next one directly ("Minimum Configuration ... Biquad", section 1
+and the conclusion). bpb is then a fourth-order band-pass, lpa and hpa stay
+available, and lpb and hpb give the low-pass and high-pass of the band-passed
+signal. Each section has its own reference, trim code, Q select, test enable
+and osc output, so the sections can be tuned together or staggered, and each
+can be tested while the other is idle. aen is tied low in both sections, and
+their ntch and ap pins, which then carry no current, are tied to vss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss, vddd
+     - supply
+     - as pelif_filter
+   * - irefa, irefb
+     - input
+     - 10 uA references of sections A and B
+   * - in
+     - input
+     - mixer output current into section A
+   * - lpa, hpa
+     - output
+     - section A's low-pass and high-pass
+   * - lpb, bpb, hpb
+     - output
+     - section B's outputs; bpb is the fourth-order band-pass
+   * - qsela, qselb, trima3 .. trima0, trimb3 .. trimb0
+     - input, 3.3 V static
+     - each section's Q select and trim code
+   * - tena, tenb
+     - input, 3.3 V static
+     - each section's test enable
+   * - osca, oscb
+     - output, vddd
+     - each section's squared test oscillation
+
+A's bp is no pin, so each section is trimmed from its own outputs. hp/lp of a
+section is -(f/f0)², whatever drives it, so its f0 is where abs(hp/lp) crosses
+one: hpa/lpa for A and hpb/lpb for B. The cascade benches (``python3 -m
+pelif.cascade ac`` and ``testmode``) sweep every code at 27 C and 3.3 V with
+the corner's process, choose each section's code nearest 2.0 MHz and hold it
+at the corner, as a tester would. B's Q comes from bpb/lpb, which is
+s/(w0·Q), and A's from abs(lpa) at its f0 against abs(lpa) a decade below.
+The shape row compares bpb with the product of the two ideal band-pass
+biquads of those f0 and Q values, at a quarter, one and four times the centre
+of bpb.
+
+At f0 each section passes its input at unity, so 10 uA in-band is full scale
+at Q = 1. At Q = 2 the sections' inner currents reach twice the input near f0,
+so the in-band full scale there is 5 uA. The cascade draws CASCADE_IDD uA
+(typical, test and aux off), twice one section.
+
+CASCADE_TABLE
+
+Response at the typical corner, both sections trimmed (cascade bench of the
+run under Key figures, plot by ``make plots``):
+
+.. image:: cascade_tt.png
+
 Trim
 ----
 
@@ -748,6 +816,16 @@ project's row model_copy_gain holds each copy within 2%. It catches one finger
 too many in DOCCII1's LP copy (the planted fault doccii_lp_copy_finger), which
 reads 8.2% to 9.9% over the corners.
 
+The model also has the notch and all-pass outputs. With aen high, ntch sinks
+the LP and HP za copies and ap the LP and HP copies less the BP copy, each
+fitted as one gain with its phase at 2 MHz from a conveyor's follower current
+to the output, through pelif_aux, in a third run of each conveyor with aen
+high. With aen low both carry nothing. The project's row model_allpass holds
+the model's ap phase within 5 degrees of the transistors' at a quarter, one and
+four times the trimmed f0 (Q = 1), and model_cascade holds the centre of bpb in
+a cascade of two model sections within 3% of the transistors' cascade (Q = 2,
+both sections at the filter's trimmed code). MODEL_NEW_FIGURES
+
 The parameters below were fitted by the model bench of the CI run of f4ec4f8
 named under Key figures, at each corner.
 
@@ -842,44 +920,94 @@ part.
 Layout
 ------
 
-The DOCCIII core is drawn by layout/pelif_docciii.py from IHP's PCells: a
-common-centroid input pair, the sense diode and its copies interdigitated
-with dummies, the vbp line matched, substrate ties and wells inside, and
-every port labelled in the top cell. The za copy sits beside its bp twin in
-the sense and cascode rows, and the test copy's lead capacitor in the row of
-capacitors. ``signoff run signoff/pelif_docciii.toml``
-in the same CI run gives a clean DRC, an LVS match and 1614 fF of extracted
-wiring, and the block's own row on its extracted netlist:
+The three conveyors are drawn from IHP's PCells by one piece of drawing code,
+layout/conveyor.py, and each conveyor's own tables of rows, tracks and spines
+(layout/pelif_docciii.py, pelif_doccii.py and pelif_doccii2.py). Each has a
+common-centroid input pair, the sense diode at the centre of its copies with
+dummies at the ends of every matched group, its za copy beside its output
+twin, the vbp line matched, substrate ties and wells inside, and every port
+labelled in the top cell. In DOCCII2 the four zo and four za units alternate
+about the sense diode, and their degeneration resistors form a 3 x 3 block
+around the diode's. Each block has its own configuration, whose run gives a
+clean DRC of the kit, an LVS match, the extracted wiring and the block's own
+row on its extracted netlist (``signoff run signoff/pelif_docciii.toml``,
+``pelif_doccii.toml`` and ``pelif_doccii2.toml`` in the CI run named under Key figures):
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Block
+     - Area
+     - Extracted wiring
+     - Own row
      - Limit
      - Worst
-     - Where
      - Status
-   * - DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm
+   * - DOCCIII
+     - 59,966 um2 (202.6 x 296.0 um)
+     - 1610 fF
+     - bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm
      - within 0.5 dB
-     - -0.048 dB
-     - slow (least -0.013 dB)
+     - -0.044 dB
      - met
-   * - Area of the drawn DOCCIII core
-     - stretch, no limit
-     - 59,966 um2
-     - 202.6 x 296.0 um
-     - measured
+   * - DOCCII1
+     - 39,956 um2 (121.3 x 329.3 um)
+     - 1369 fF
+     - zo over the x current at 2 MHz, R1 of 20 and 10 kOhm
+     - within 0.1 dB
+     - -0.065 dB at fast
+     - met
+   * - DOCCII2
+     - 49,636 um2 (180.5 x 275.0 um)
+     - 1659 fF
+     - zo over four times the x current at 2 MHz, x on its part of C2
+     - within 0.1 dB
+     - -0.122 dB at fast
+     - open
 
-x3 holds 17.7 fF of extracted wiring and 19.0 to 19.8 fF of NWell junction
-(from the drawn well and the kit's isolbox diode, runs/x3_node.txt, ``make
-x3_node``, commit 2282da7), 36.6 to
-37.4 fF in all against the 30 +- 10 fF of the schematic's former estimate.
+The three conveyors take 149,558 um2 of core. DOCCII2's row reads -0.086 dB
+at tt and -0.070 dB at slow. The follower's gate-drain capacitance carries
+current from vg into fd, which the copies mirror with the x current, so into
+a capacitor they read about 1% low. The filter takes this up in part b of C2
+(see Open items and the design notes).
 
-The picture below is the drawn DOCCIII of commit 67b79e4, the layout that
-the CI run drew (layout/plot.py, as ``make plots`` runs it), with the
-active, poly, metal, well and MIM layers shown.
+Extraction has no junction between an n-well and the substrate, and every
+follower's well sits on its x node. layout/well_cap.py computes that junction
+from the drawn well and the kit's isolbox diode (``make x_nodes``, records
+runs/x1_node.txt, x2_node.txt and x3_node.txt, commit 165b531), and
+pelif_filter adds it at 1.65 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Extracted wiring
+     - Well at 1.5 / 1.65 / 1.8 V
+     - Total at 1.65 V
+     - Schematic's estimate
+   * - x1 (DOCCII1)
+     - 17.8 fF
+     - 19.8 / 19.4 / 19.0 fF
+     - 37.2 fF
+     - 30 +- 10 fF
+   * - x2 (DOCCII2)
+     - 35.1 fF
+     - 38.1 / 37.2 / 36.5 fF
+     - 72.3 fF
+     - 80 +- 10 fF
+   * - x3 (DOCCIII)
+     - 17.7 fF
+     - 19.8 / 19.4 / 19.0 fF
+     - 37.0 fF
+     - 30 +- 10 fF
+
+The pictures below are the drawn DOCCIII, DOCCII1 and DOCCII2 of commit
+165b531, the layouts that the CI run drew (layout/plot.py, as ``make plots``
+runs it), with the active, poly, metal, well and MIM layers shown.
 
 .. image:: pelif_docciii_layout.png
+.. image:: pelif_doccii_layout.png
+.. image:: pelif_doccii2_layout.png
 
 Testbench conditions
 --------------------

@@ -218,8 +218,9 @@ Fifth set of cases
 With every row of the specification met, the plan grew by notch and all-pass
 outputs with an enable, a fourth-order cascade and every remaining block
 drawn, and was reviewed again by reading and arithmetic. Finding 11 was then
-checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
-15 belong to blocks not drawn yet and stay open.
+checked on the transistors. The fixes of findings 11 to 13 are built, and
+finding 14 is answered for the three conveyors. Its part on the bank, and
+finding 15, belong to blocks not drawn yet and stay open.
 
 .. list-table::
    :header-rows: 1
@@ -237,11 +238,13 @@ checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
        DOCCII1's LP copy, a 0.3 pF lead across each degeneration of DOCCII2's
        gain-4 HP copy, 0.057 pF of C2's fixed part moved from part a to
        part b for the n_in capacitance, and each za copy a twin of its
-       output copy. The notch reads 41.9 to 47.9 dB (CI run of fdcb054). The
-       gain match stays open at slow (next column).
-     - project rows lp_hp_gain_match (open, +1.98% at slow after three
-       recorded attempts), lp_hp_phase_match, notch_depth, allpass_flat,
-       allpass_flat_q2 and allpass_phase at every corner; make balance
+       output copy. With the conveyors drawn, 25 fF more of C2 moved to part
+       b (finding 14). The gain match reads +0.07%, +1.46% and -1.46% at tt,
+       slow and fast, and the notch 43.8 to 46.1 dB (CI run under Key
+       figures in the datasheet).
+     - project rows lp_hp_gain_match, lp_hp_phase_match, notch_depth,
+       allpass_flat, allpass_flat_q2 and allpass_phase at every corner;
+       make balance
    * - 12: za copies gated off at their cascodes would load the sense nodes,
        so aen would move f0, Q and the BP gain.
      - serious
@@ -261,8 +264,15 @@ checked on the transistors. The fixes of findings 11 to 13 are built; 14 and
    * - 14: drawing DOCCII2 and the bank loses the x2 well junction and the
        deliberate part-b offset.
      - serious
-     - Open until DOCCII2 and the bank are drawn.
-     - none yet
+     - The conveyors are drawn. Each follower's well junction is computed
+       from its drawn well (layout/well_cap.py) and added at the filter
+       level, 19.4, 37.2 and 19.4 fF on x1, x2 and x3 at 1.65 V. x1 and x2
+       carry 37.2 and 72.3 fF of wiring and well against the schematic's 30
+       and 80 fF. Part b of C2 was set again for the drawn DOCCII2, 25 fF
+       more from part a. The bank is not drawn yet, so its part stays open.
+     - runs/x1_node.txt, x2_node.txt and x3_node.txt (make x_nodes);
+       lp_hp_gain_match and function at every corner on the drawn conveyors;
+       the bank's own row is still to come
    * - 15: vag follows vdd at f0, so supply ripple reaches the outputs
        through the grounded capacitors.
      - serious

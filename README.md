@@ -20,6 +20,11 @@ so the three filter outputs do not move with aen. The supply current is
 about 875 uA with aen low and 1025 uA with aen high (typical, Q = 1, rows
 idd and idd_aen under Results).
 
+pelif_filter4 cascades two such sections, A's bp into B's in, for a
+fourth-order band-pass at bpb. Each section keeps its own reference, trim
+code, Q select, test enable and osc output, and is trimmed from its own
+outputs (hpa/lpa and hpb/lpb). Its pins and figures are in the datasheet.
+
 | Pin | Direction | Description |
 |---|---|---|
 | in | input | mixer output current, biased at vdd/2 |
@@ -130,13 +135,13 @@ configuration in `signoff/`.
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one SPICE subcircuit per block and the top level pelif_filter; the three conveyors are typed out by circuit/pelif_conveyor.py and the test path by circuit/pelif_testpath.py, the rest is hand-written |
-| layout/ | the KLayout script that draws the DOCCIII, our own LU.b and wide-metal spacing checks, the well junction on x and the layout plot |
+| circuit/ | one SPICE subcircuit per block and the top levels pelif_filter and pelif_filter4; the three conveyors are typed out by circuit/pelif_conveyor.py and the test path by circuit/pelif_testpath.py, the rest is hand-written |
+| layout/ | the conveyors' drawing code (conveyor.py) and each conveyor's tables of rows (pelif_docciii.py, pelif_doccii.py, pelif_doccii2.py), our own LU.b and wide-metal spacing checks, the well junction on x and the layout plot |
 | rtl/ | the test-mode counter in SystemVerilog and its d_cosim wrapper |
 | flow/ | the counter's configuration and scripts for the stock OpenROAD flow |
 | model/ | the Verilog-A model of the biquad |
 | benches/ | ngspice decks of the locked rows; benches/design holds the design benches and the crossings configuration |
-| pelif/ | the measurement code and the command benches (trim search, AC, outputs, balance, test mode, model, counter) |
+| pelif/ | the measurement code and the command benches (trim search, AC, outputs, balance, test mode, cascade, model, counter) |
 | tests/ | pytest tests; tests/cases holds their inputs, tests/logic the counter's Icarus testbench, tests/faults the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items (signoff/pending) |
 | runs/ | recorded results of the design benches, the model records, the crossings and the attempts |
@@ -146,8 +151,8 @@ configuration in `signoff/`.
 
 | Target | What it runs |
 |---|---|
-| `make test` | pytest, our own layout rules on the drawn DOCCIII, then `signoff run` on every configuration in signoff/ |
-| `make core` | the DOCCIII layout, its configuration (DRC, LVS, extraction, its own row), our own layout rules, the well junction on x, and the filter's trim, ac, ac_q2 and testmode benches on the extracted DOCCIII at every corner |
+| `make test` | pytest, our own layout rules on the drawn conveyors, then `signoff run` on every configuration in signoff/ |
+| `make core` | the three conveyor layouts, each one's configuration (DRC, LVS, extraction, its own row), our own layout rules, the x-node records, and the filter's trim, ac, ac_q2 and testmode benches on the extracted conveyors at every corner |
 | `make typ` | ac, thd and offset at the typical corner |
 | `make corners` | every row at every corner, with the 40-sample mismatch run |
 | `make model` | the model bench at typical, then the records through the model (THD against amplitude, f0 against code and temperature, LP step) |
@@ -158,8 +163,8 @@ configuration in `signoff/`.
 | `make noise_before` | the noise bench on the first whole circuit (commit 1541011), recorded in runs/ for comparison |
 | `make balance`, `make aen_toggle`, `make thd_outputs` | the LP, HP and za balance at f0 at both Q settings and three corners, aen toggled under a 10 uA input at 200 kHz, THD at ntch and ap against amplitude at slow, recorded in runs/ |
 | `make testmode_mismatch` | the test mode at fast with 12 fixed-seed mismatch samples, recorded in runs/ |
-| `make x3_node` | the extracted wiring and the follower's well junction on x3 of the drawn DOCCIII, recorded in runs/ |
-| `make plots` | the datasheet's plots from the last signoff run of the filter and the records in runs/, and the picture of the drawn DOCCIII |
+| `make x_nodes` | the extracted wiring and the follower's well junction on x1, x2 and x3 of the drawn conveyors, against the schematic's estimates, recorded in runs/ |
+| `make plots` | the datasheet's plots from the last signoff run of the filter and the records in runs/, and the pictures of the drawn conveyors |
 
 The layout script and our own rule checks run with the Python that carries
 the klayout module (`PYTHON_EXE`, or python3 of the venv).
