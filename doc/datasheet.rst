@@ -11,11 +11,12 @@ same biquad. It runs from one 3.0 to 3.6 V supply on IHP SG13G2's 3.3 V devices,
 its logic (the osc comparator's output and the counter) sits on the 1.2 V
 logic supply.
 
-The DOCCIII is drawn, and every filter figure below is simulated with its
-extracted netlist (capacitance only, with a 19.4 fF estimate of its
-follower's well junction on x3) and the schematics of the other blocks, which
-carry junction areas and estimated wire loads. Each table names the run that
-made it, and says where a figure comes from the model instead.
+The three conveyors are drawn, and every filter figure below is simulated
+with their extracted netlists (capacitance only, with the junction of each
+follower's well on its x node computed from the drawn well) and the
+schematics of the other blocks, which carry junction areas and estimated wire
+loads. Each table names the run that made it, and says where a figure comes
+from the model or from an earlier design instead.
 
 How it works
 ------------
@@ -535,12 +536,13 @@ path, and the row stays on the open list. At Q = 2 the match reads +1.43%,
 ``make balance``).
 
 With aen toggled by a 10 ns edge during a 10 uA input at 200 kHz, lp, bp and
-hp show a spike of up to 30 uA for about 20 ns and settle within 100 nA in
-1.6 us (runs/aen_toggle_tt.txt, ``make aen_toggle``). aen is a static pin and
+hp show a spike of up to 31 uA for about 20 ns and settle within 100 nA in
+1.6 us (runs/aen_toggle_tt.txt, ``make aen_toggle``, extracted conveyors). aen is a static pin and
 is meant to be set while the receiver is idle. At slow, the THD at ntch is
 -69, -63, -56, -48 and -33 dB at 2.5, 5, 10, 15 and 20 uA peak at 200 kHz, and
 ap is about 1 dB worse up to 15 uA (runs/thd_outputs_slow.txt, ``make
-thd_outputs``).
+thd_outputs``, made on commit 67b79e4 with changes then uncommitted, with DOCCII1 and DOCCII2 as schematics
+and not remade since they were drawn).
 
 Notch and all-pass at the typical corner, magnitude and phase at both Q
 settings (outputs bench of the run under Key figures, plots by ``make

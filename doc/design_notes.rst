@@ -497,3 +497,14 @@ the top level went to 2.0 kOhm for the notch and all-pass outputs, and neither
 had the follower wells on x1 and x2. Both now carry the 2.0 kOhm lead and the
 three well junctions of pelif_filter.
 
+
+Circuit faults hidden by the drawn conveyors
+--------------------------------------------
+
+Once DOCCII1 and DOCCII2 were drawn, the first CI run (commit 33c8d34) found
+that three planted faults no longer failed their rows: each patched the
+conveyor's netlist, while the filter's benches now simulate the extracted
+layout, which the patch did not reach. Each fault now patches the conveyor's
+tables too and redraws the layouts (``make layout``) before its bench runs,
+so the fault is in the extracted netlist as it would be on silicon. The CI
+run named under Key figures in the datasheet catches all three.
