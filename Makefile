@@ -196,7 +196,7 @@ model: $(GDS) | $(READY)
 		"signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RUN)"
 
 # datasheet plots from the last signoff run of the filter and the records in runs/,
-# and the picture of the drawn DOCCIII
+# and the pictures of the drawn conveyors
 $(VENV)/plots-ready: | $(READY)
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	touch $@

@@ -154,13 +154,12 @@ Key figures
 -----------
 
 Figures from ``signoff run signoff/pelif.toml``, run by ``.ci/run`` in a clean
-clone of commit 03a7cc0 on 2026-12-25. Its figures are the same as those of
-the earlier CI run of fdcb054, from which the plots below were drawn. The verdict is SIGNOFF OPEN, because
-one row is on the open list: abs(LP)/abs(HP) at the trimmed f0 reads +1.98%
-at slow against 1.5% (see Open items). Where names the corner of the worst
-value. signoff prints "on the schematic" for every row with a schematic block
-in it, while the DOCCIII is its extracted netlist in every one of these
-benches. The rows after the DOCCIII's area are the project's own.
+clone of commit 7af5ba9 on 2026-12-25, from which the plots below were drawn.
+The verdict is SIGNOFF PASS. Where names the corner of the worst value.
+signoff prints "on the schematic" for every row with a schematic block in it,
+while the three conveyors are their extracted netlists in every one of these
+benches. The rows after the DOCCIII's area are the project's own. The LP
+offset sigma rose from 197 nA to 252 nA when DOCCII1 and DOCCII2 were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -173,55 +172,55 @@ benches. The rows after the DOCCIII's area are the project's own.
      - Status
    * - LP, BP and HP against the ideal biquad of the measured f0 and Q, typical
      - at most 0.5
-     - 0.14536
+     - 0.065395
      - dB
      - tt
      - met on the schematic
    * - LP, BP and HP against the ideal biquad of the measured f0 and Q
      - at most 1
-     - 0.43447
+     - 0.32148
      - dB
      - fast
      - met on the schematic
    * - Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held
      - at least 1920000, at most 2080000
-     - 2.0397e+06
+     - 2.0321e+06
      - Hz
      - slow
      - met on the schematic
    * - Q at setting 2
      - at least 1.7, at most 2.3
-     - 2.0901
+     - 2.1011
      -  
-     - fast
+     - slow
      - met on the schematic
    * - Band-pass gain at f0
      - at least -0.5, at most 0.5
-     - -0.14297
+     - 0.11491
      - dB
-     - tt
+     - fast
      - met on the schematic
    * - Low-pass output offset current, no offset trim, mismatch sigma
      - at most 500
-     - 196.79
+     - 251.66
      - nA
      - tt, sigma of 40 samples
      - met on the schematic
    * - THD at the low-pass output, 10 uA peak at 200 kHz
      - at most -40
-     - -52.84
+     - -52.79
      - dB
      - fast
      - met on the schematic
    * - Test-mode frequency against the same corner's AC f0
      - at most 5
-     - 1.7688
+     - 2.0004
      - %
      - fast
      - met on the schematic
    * - Test-mode oscillation at 90% amplitude after enable
      - at most 50
-     - 0.17538
+     - 0.17591
      - us
      - slow
      - met on the schematic
@@ -233,19 +232,19 @@ benches. The rows after the DOCCIII's area are the project's own.
      - met on the schematic
    * - Phase margin of every feedback amplifier with its real load
      - at least 45
-     - 73.797
+     - 73.645
      - deg
      - fast
      - met on the schematic
    * - Settling of the operating point after a supply ramp
      - at most 20
-     - 0.735
+     - 0.745
      - us
      - slow
      - met on the schematic
    * - Model f0 against the transistors
      - at most 3
-     - 0.57608
+     - 0.65231
      - %
      - slow
      - met on the schematic
@@ -281,13 +280,13 @@ benches. The rows after the DOCCIII's area are the project's own.
      - met
    * - Q at setting 2 within 10%
      - at least 1.8, at most 2.2
-     - 2.0901
+     - 2.1011
      -  
-     - fast
+     - slow
      - met on the schematic (stretch)
    * - THD at the low-pass output, stretch
      - at most -46
-     - -52.84
+     - -52.79
      - dB
      - fast
      - met on the schematic (stretch)
@@ -305,15 +304,27 @@ benches. The rows after the DOCCIII's area are the project's own.
      - met on the schematic
    * - Low-pass output offset current without mismatch, at every corner
      - at least -500, at most 500
-     - -51.928
+     - -51.961
      - nA
      - fast
      - met on the schematic
    * - Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it
      - at most 2
-     - 0.85942
+     - 1.0423
      - %
      - fast
+     - met on the schematic
+   * - All-pass phase of the model against the transistors at a quarter, one and four times the trimmed f0, Q = 1, aen high
+     - at least -5, at most 5
+     - -1.1433
+     - deg
+     - slow
+     - met on the schematic
+   * - Centre of bpb in a cascade of two model sections against the transistors' cascade, Q = 2, both at the filter's trimmed code
+     - at least -3, at most 3
+     - 0.16794
+     - %
+     - slow
      - met on the schematic
    * - Phase margin of the test path's receiver and comparator follower loops with ten high
      - at least 45
@@ -335,79 +346,115 @@ benches. The rows after the DOCCIII's area are the project's own.
      - met on the schematic
    * - Test-mode frequency against the same corner's AC f0, held well inside the specification's limit
      - at most 3
-     - 1.7688
+     - 2.0004
      - %
      - fast
      - met on the schematic
    * - Peak gain of the loop that DOCCII2's Z- copy closes through its own y input, at least 6 dB under unity
      - at most -6
-     - -6.4585
+     - -7.0231
      - dB
      - slow
      - met on the schematic
    * - \|LP\|/\|HP\| - 1 at the trimmed f0, Q = 1
      - at least -1.5, at most 1.5
-     - 1.976
+     - 1.4607
      - %
      - slow
-     - missed on the schematic
+     - met on the schematic
    * - Phase of LP against -HP at the trimmed f0, Q = 1
      - at least -0.8, at most 0.8
-     - -0.65611
+     - -0.5283
      - deg
      - slow
      - met on the schematic
    * - Notch output at its minimum against its own pass band at f0/10, Q = 1, aen high
      - at least 30
-     - 41.882
+     - 43.82
      - dB
-     - slow
+     - fast
      - met on the schematic
    * - All-pass output magnitude from f0/10 to 10 f0, Q = 1, aen high
      - at least -0.5, at most 0.5
-     - -0.27613
+     - -0.28677
      - dB
-     - tt
+     - slow
      - met on the schematic
    * - All-pass output magnitude from f0/10 to 10 f0, Q setting 2, aen high
      - at least -0.5, at most 0.5
-     - -0.44946
+     - -0.47303
      - dB
      - tt
      - met on the schematic
    * - All-pass phase lag at the trimmed f0 against its phase at 1 kHz, Q = 1, aen high
      - at least 175, at most 185
-     - 184.01
+     - 184.24
      - deg
      - fast
      - met on the schematic
    * - Trimmed f0 with aen high against aen low, ap open, Q = 1
      - at least -0.5, at most 0.5
-     - -0.0014417
+     - -0.0080553
      - %
-     - tt
+     - slow
      - met on the schematic
    * - Q at setting 2 with aen high against aen low, ap open
      - at least -1, at most 1
-     - -0.010211
+     - -0.0054869
      - %
      - fast
      - met on the schematic
    * - Band-pass gain at f0 with aen high against aen low, ap open, Q = 1
      - at least -0.1, at most 0.1
-     - -0.00026082
+     - -0.00059225
      - dB
-     - fast
+     - slow
      - met on the schematic
    * - THD at the notch output, 10 uA peak at 200 kHz, Q = 1, aen high
      - at most -40
-     - -54.85
+     - -54.79
      - dB
      - fast
      - met on the schematic
    * - Supply current at Q = 1 with the test path off and aen high
      - at most 1050
      - 1025
+     - uA
+     - tt
+     - met on the schematic
+   * - Centre of bpb, both sections trimmed at 27 C and held, Q = 2 in both
+     - at least 1920000, at most 2080000
+     - 2.0583e+06
+     - Hz
+     - slow
+     - met on the schematic
+   * - Gain of bpb at its centre, Q = 2 in both sections
+     - at least -1, at most 1
+     - 0.37454
+     - dB
+     - fast
+     - met on the schematic
+   * - bpb against the product of the sections' ideal band-pass biquads of their measured f0 and Q, at a quarter, one and four times its centre, Q = 2
+     - at most 1
+     - 0.48146
+     - dB
+     - slow
+     - met on the schematic
+   * - THD at bpb, 10 uA peak at the centre of bpb, Q = 1 in both sections
+     - at most -40
+     - -43.871
+     - dB
+     - fast
+     - met on the schematic
+   * - Test-mode frequency of each section with the other idle, against its own AC f0
+     - at least -5, at most 5
+     - 0.56409
+     - %
+     - tt
+     - met on the schematic
+   * - Supply current of the cascade at Q = 1, test paths off, aen low
+     - at most 1800
+     - 1749.3
      - uA
      - tt
      - met on the schematic
@@ -423,33 +470,33 @@ At every corner, from the same run:
      - slow
      - fast
    * - Trim code
-     - 7
+     - 6
      - 1
      - 13
    * - f0 at Q = 1, trimmed (MHz)
-     - 1.972
-     - 2.040
-     - 2.006
+     - 2.030
+     - 2.032
+     - 2.001
    * - BP gain at f0, Q = 1 / Q = 2 (dB)
-     - -0.12 / -0.14
-     - -0.12 / -0.12
-     - -0.02 / +0.08
+     - -0.07 / -0.02
+     - -0.09 / -0.05
+     - -0.00 / +0.11
    * - Q at setting 2
-     - 2.052
-     - 2.082
-     - 2.090
+     - 2.086
+     - 2.101
+     - 2.099
    * - Response error against the ideal biquad (dB)
-     - 0.15
-     - 0.12
-     - 0.43
+     - 0.07
+     - 0.18
+     - 0.32
    * - Test-mode count, and its error against the AC f0
-     - 408, 0.56%
-     - 390, 0.57%
-     - 406, 1.77%
+     - 396, 0.47%
+     - 391, 0.68%
+     - 408, 2.00%
    * - Model f0 against the transistors
-     - 0.54%
-     - 0.58%
-     - 0.44%
+     - 0.63%
+     - 0.65%
+     - 0.52%
 
 Response at the typical corner, trimmed, Q = 1 and Q = 2 (ac bench of the
 same run, plots by ``make plots``):
@@ -473,9 +520,10 @@ each copy keeps its bias and the filter outputs do not move.
 
 A notch or all-pass is only as good as LP and HP agree at f0. A lag on
 DOCCII1's LP copy (1.15 pF at its cascode source) and a lead on DOCCII2's HP
-copy (0.3 pF across each degeneration) bring their phases together, and 0.057 pF
-of C2's fixed part moves from part a to part b for the capacitance of n_in,
-which HP must copy too.
+copy (0.3 pF across each degeneration) bring their phases together, and 82 fF
+of C2's fixed part moves from part a to part b, for the capacitance of n_in,
+which HP must copy too, and for what the drawn DOCCII2 takes from HP (see
+Layout).
 
 .. list-table::
    :header-rows: 1
@@ -487,53 +535,50 @@ which HP must copy too.
      - fast
    * - Notch depth at Q = 1, against ntch at f0/10 (dB)
      - at least 30
-     - 44.6
-     - 41.9
-     - 47.9
+     - 45.5
+     - 46.1
+     - 43.8
    * - All-pass flatness, f0/10 to 10 f0, Q = 1 (dB)
      - within 0.5
      - -0.28
-     - -0.24
-     - +0.20
+     - -0.29
+     - +0.13
    * - All-pass flatness, f0/10 to 10 f0, Q = 2 (dB)
      - within 0.5
-     - -0.45
-     - -0.41
+     - -0.47
+     - -0.46
      - -0.31
    * - All-pass phase at f0 (deg)
      - 175 to 185
-     - 182.6
-     - 181.6
-     - 184.0
+     - 183.2
+     - 182.2
+     - 184.2
    * - abs(LP)/abs(HP) at the trimmed f0, Q = 1 (%)
      - within 1.5
-     - +0.57
-     - +1.98 (open)
-     - -1.36
+     - +0.07
+     - +1.46
+     - -1.46
    * - LP against -HP at the trimmed f0, Q = 1 (deg)
      - within 0.8
-     - -0.04
-     - -0.66
-     - -0.07
+     - -0.14
+     - -0.53
+     - +0.01
    * - Shift of BP gain between aen low and high (dB)
      - within 0.1
-     - -0.0002
-     - -0.0002
-     - -0.0003
+     - -0.0004
+     - -0.0006
+     - -0.0005
    * - THD at ntch, 10 uA peak at 200 kHz, Q = 1 (dB)
      - at most -40
-     - -56.0
-     - -55.8
-     - -54.9
+     - -55.9
+     - -55.6
+     - -54.8
 
 These come from the outputs, ac and thd_ntch benches of the run under Key
-figures, with the extracted DOCCIII. f0 and Q at setting 2
-move by less than 0.02% between aen low and high. The LP and HP gain match
-misses its 1.5% at slow after three recorded attempts (runs/attempts/); the
-spread of 3.3 points from slow to fast follows temperature in DOCCII2's HP
-path, and the row stays on the open list. At Q = 2 the match reads +1.43%,
-+2.03% and +0.44% and the phase -0.20, -0.77 and -0.31 deg (runs/balance_*.txt,
-``make balance``).
+figures, with the extracted conveyors. f0 and Q at setting 2 move by less
+than 0.01% between aen low and high. At Q = 2 the LP and HP gain match reads
++1.06%, +1.60% and +0.43% and the phase -0.33, -0.68 and -0.25 deg
+(runs/balance_*.txt, ``make balance``, extracted conveyors, commit 76787ac).
 
 With aen toggled by a 10 ns edge during a 10 uA input at 200 kHz, lp, bp and
 hp show a spike of up to 31 uA for about 20 ns and settle within 100 nA in
@@ -609,10 +654,57 @@ of bpb.
 
 At f0 each section passes its input at unity, so 10 uA in-band is full scale
 at Q = 1. At Q = 2 the sections' inner currents reach twice the input near f0,
-so the in-band full scale there is 5 uA. The cascade draws CASCADE_IDD uA
+so the in-band full scale there is 5 uA. The cascade draws 1749 uA
 (typical, test and aux off), twice one section.
 
-CASCADE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+   * - cascade_centre: centre of bpb, Q = 2 in both sections (MHz)
+     - 1.92 to 2.08
+     - 2.045
+     - 2.058
+     - 2.005
+   * - cascade_gain: bpb at its centre (dB)
+     - within 1
+     - +0.12
+     - +0.08
+     - +0.37
+   * - cascade_shape: bpb against the ideal product at f0/4, f0 and 4 f0 (dB)
+     - at most 1
+     - 0.13
+     - 0.48
+     - 0.37
+   * - cascade_thd: THD at bpb, 10 uA peak at the centre, Q = 1 (dB)
+     - at most -40
+     - -53.5
+     - -52.8
+     - -43.9
+   * - cascade_testmode: test mode of A and of B against its own AC f0 (%)
+     - within 5
+     - 0.56 and 0.08
+     - 
+     - 
+   * - cascade_idd: supply current, Q = 1, test and aux off (uA)
+     - at most 1800
+     - 1749
+     - 
+     - 
+   * - Trim codes of A and B
+     - 
+     - 6 and 6
+     - 1 and 1
+     - 13 and 13
+
+The rows are the project's own and come from the cascade, cascade_testmode
+and cascade_idd benches of the run under Key figures. The shape error is
+largest at slow, where both sections sit at code 1, and the THD at fast is
+mostly the second harmonic.
 
 Response at the typical corner, both sections trimmed (cascade bench of the
 run under Key figures, plot by ``make plots``):
@@ -639,13 +731,15 @@ Test mode
 ---------
 
 With ten high and the counter started after the oscillation has settled
-(at 12 us, 10 us after enable, in the testmode bench), the count is 408 at typical, 390
-at slow and 406 at fast. The oscillation runs 0.56% to 1.77% below the same
+(at 12 us, 10 us after enable, in the testmode bench), the count is 396 at typical, 391
+at slow and 408 at fast. The oscillation runs 0.47% to 2.00% below the same
 corner's AC f0, and the limit is 5% (3% by the project's own row). The test
 path lags about 2.7 degrees at 2 MHz, and a 0.86 pF lead across the
 degeneration of the DOCCIII's test copy takes that lag out. Over 12
-fixed-seed mismatch samples at fast the error reads 1.36% to 2.32% (sigma 0.26
-points, runs/testmode_mismatch_fast.txt, ``make testmode_mismatch``). The testmode bench runs the transistor
+fixed-seed mismatch samples at fast the error read 1.36% to 2.32% (sigma 0.26
+points, runs/testmode_mismatch_fast.txt, ``make testmode_mismatch``), with
+DOCCII1 and DOCCII2 still schematics, where the nominal error at fast was
+1.77%. It has not been remade on the drawn conveyors. The testmode bench runs the transistor
 filter with the counter in Icarus through ngspice's d_cosim, with clk at
 50 MHz on vddd with 1 ns edges, and takes the frequency from the count.
 
@@ -814,9 +908,12 @@ run folder. The bench then runs the filter and the model in the same
 testbench at the chosen code, at both Q settings, and prints the model's
 band-pass f0 error against the transistors (an absolute value) and the gain of
 every copy at 2 MHz against its design ratio (1, or 4 for the HP copy). The
-project's row model_copy_gain holds each copy within 2%. It catches one finger
-too many in DOCCII1's LP copy (the planted fault doccii_lp_copy_finger), which
-reads 8.2% to 9.9% over the corners.
+project's row model_copy_gain holds each copy within 2%, and reads at most
+1.04% on the drawn conveyors. With DOCCII1 as a schematic it caught one
+finger too many in DOCCII1's LP copy (the planted fault
+doccii_lp_copy_finger) at 8.2% to 9.9%. That fault is now drawn into
+DOCCII1's layout and judged by the LP and HP balance row, whose bench is
+shorter.
 
 The model also has the notch and all-pass outputs. With aen high, ntch sinks
 the LP and HP za copies and ap the LP and HP copies less the BP copy, each
@@ -826,7 +923,9 @@ high. With aen low both carry nothing. The project's row model_allpass holds
 the model's ap phase within 5 degrees of the transistors' at a quarter, one and
 four times the trimmed f0 (Q = 1), and model_cascade holds the centre of bpb in
 a cascade of two model sections within 3% of the transistors' cascade (Q = 2,
-both sections at the filter's trimmed code). MODEL_NEW_FIGURES
+both sections at the filter's trimmed code). In the run under Key figures the
+model's ap phase lies within 1.2 degrees of the transistors' at every corner,
+and its cascade centre within 0.17%.
 
 The parameters below were fitted by the model bench of the CI run of f4ec4f8
 named under Key figures, at each corner.
@@ -1028,15 +1127,19 @@ Open items
 ----------
 
 signoff/pending, which CI prints, holds one unmet row and the parts of the
-plan not built yet. The unmet row is the LP and HP gain match at the
-trimmed f0, which reads +1.98% at slow against 1.5% after three recorded
-attempts (runs/attempts/lp_hp_gain_match_*.txt, and the design notes). The
-notch, all-pass and phase rows that rest on it are met at every corner.
-DOCCII1, DOCCII2, the bank, the resistor pair, the bias, the test path and
-pelif_aux are still simulated as schematics with estimated wire loads, and
-design-review findings 14 and 15 stay open until they are drawn. The fourth-order
-cascade is not built yet. The test path's two loops are judged by a row of the project's own, at the same 45 degrees as the locked
-row on the feedback amplifiers, because the filter's stability deck does not
-converge at slow with the test path on. The design notes keep the plan rules
-from which the design departs (net phase of the two paths, the open R1 leg
-on x1) with the runs that show the rows they protect.
+plan not built yet. The unmet row is DOCCII2's own: zo over four times its x
+current reads -0.122 dB at fast against 0.1 dB after three recorded attempts
+(runs/attempts/doccii2_zo_gain_*.txt and the design notes). The filter's rows
+that rest on DOCCII2 are met. The bank, the resistor pair, the bias, the test
+path and pelif_aux are still simulated as schematics with estimated wire
+loads, so part b of C2 is set for the drawn DOCCII2 but not yet for a drawn
+bank, and design-review finding 15 stays open until the bias is drawn with
+its divider filtered. With a trim bit low, the node between that segment's
+capacitor and its switch has no DC path but the switch's junction, so the
+operating point can put it near 0 V or near 1.6 V. It moves f0 by 0.17% on
+one cascade deck and is listed until the bank is drawn. The test path's two
+loops are judged by a row of the project's own, at the same 45 degrees as the
+locked row on the feedback amplifiers, because the filter's stability deck
+does not converge at slow with the test path on. The design notes keep the
+plan rules from which the design departs (net phase of the two paths, the
+open R1 leg on x1) with the runs that show the rows they protect.

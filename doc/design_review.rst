@@ -282,9 +282,9 @@ finding 15, belong to blocks not drawn yet and stay open.
 While these were built, the test-mode error at fast reached 4.98% of its 5%
 limit on the schematic, because za3 loads the DOCCIII's sense node and the
 test path lags. A 0.86 pF lead across the degeneration of the DOCCIII's test
-copy takes it to 0.56, 0.57 and 1.77% at tt, slow and fast in the CI run
-of fdcb054 (project row
-osc_freq_margin, at most 3%; make testmode_mismatch records 12 mismatch
-samples at fast). The loop that DOCCII2's Z- copy closes through its own y
-now peaks 6.4 dB or more below unity in the same run (project row
-zf_loop_gain_margin).
+copy takes it to 0.47, 0.68 and 2.00% at tt, slow and fast on the three drawn
+conveyors, in the CI run named under Key figures in the datasheet (project
+row osc_freq_margin, at most 3%; make testmode_mismatch recorded 12 mismatch
+samples at fast with DOCCII1 and DOCCII2 still schematics). The loop that
+DOCCII2's Z- copy closes through its own y peaks 7.0 dB or more below unity
+in the same run (project row zf_loop_gain_margin).

@@ -58,59 +58,72 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit 03a7cc0 on 2026-12-25, which ended in 21.3 minutes on 8 cores with SIGNOFF OPEN for the filter and SIGNOFF PASS for the drawn DOCCIII. The filter is open on one row alone, which signoff/pending lists beside the parts of the plan not built yet (the cascade, the other blocks drawn, the supply-ripple row): |LP|/|HP| at the trimmed f0 reads +1.98% at slow against 1.5%, after three recorded attempts (runs/attempts/). Only SIGNOFF PASS is signed off. The DOCCIII is simulated from its extracted layout (capacitance only, with an estimate of its follower's well junction on x3), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, a counter over 15 periods, and port labels on the wrong track of the DOCCIII layout) were each caught. The rows after the DOCCIII's area are the project's own. Every figure of this table is the same as in the earlier CI run of fdcb054, from which the datasheet's plots were drawn; the commits between changed comments in the netlists, the documents and the records only. The commit after 03a7cc0 changes only this text and the datasheet's.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit 7af5ba9 on 2026-12-25, which ended in 29.0 minutes on 8 cores (28 min 59 s). The filter ends in SIGNOFF PASS, and so do the drawn DOCCIII and DOCCII1. The drawn DOCCII2 ends in SIGNOFF OPEN on its own row, which signoff/pending lists with three recorded attempts beside the parts of the plan not built yet (the other blocks drawn, the supply-ripple row, a defined level for the bank's switched segments): DOCCII2's zo over four times its x current reads -0.122 dB at fast against 0.1 dB. Only SIGNOFF PASS is signed off. The three conveyors are simulated from their extracted layouts (capacitance only, with the junction of each follower's well on x computed from the drawn well), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, the last three drawn into the layouts, a counter over 15 periods, and port labels on the wrong track of the conveyors' layouts) were each caught. The rows after the DOCCIII's area are the project's own. The commits after 7af5ba9 run the cascade benches' trim codes in four decks side by side, which gives the same tables in a quarter of the time, and change the documents, adding the plots drawn from this run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| LP, BP and HP against the ideal biquad of the measured f0 and Q, typical | at most 0.5 | 0.14536 | dB | tt | 0.14536 | 0.14536 | met on the schematic |
-| LP, BP and HP against the ideal biquad of the measured f0 and Q | at most 1 | 0.43447 | dB | fast | 0.1156 | 0.43447 | met on the schematic |
-| Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held | at least 1920000, at most 2080000 | 2.0397e+06 | Hz | slow | 1.9717e+06 | 2.0397e+06 | met on the schematic |
-| Q at setting 2 | at least 1.7, at most 2.3 | 2.0901 |  | fast | 2.0524 | 2.0901 | met on the schematic |
-| Band-pass gain at f0 | at least -0.5, at most 0.5 | -0.14297 | dB | tt | -0.14297 | 0.079254 | met on the schematic |
-| Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 196.79 | nA | tt, sigma of 40 samples | 196.79 | 196.79 | met on the schematic |
-| THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -52.84 | dB | fast | -57.13 | -52.84 | met on the schematic |
-| Test-mode frequency against the same corner's AC f0 | at most 5 | 1.7688 | % | fast | 0.55528 | 1.7688 | met on the schematic |
-| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.17538 | us | slow | 0 | 0.17538 | met on the schematic |
+| LP, BP and HP against the ideal biquad of the measured f0 and Q, typical | at most 0.5 | 0.065395 | dB | tt | 0.065395 | 0.065395 | met on the schematic |
+| LP, BP and HP against the ideal biquad of the measured f0 and Q | at most 1 | 0.32148 | dB | fast | 0.065395 | 0.32148 | met on the schematic |
+| Band-pass f0 at Q = 1, trim code chosen at 27 C for each process corner and then held | at least 1920000, at most 2080000 | 2.0321e+06 | Hz | slow | 2.0008e+06 | 2.0321e+06 | met on the schematic |
+| Q at setting 2 | at least 1.7, at most 2.3 | 2.1011 |  | slow | 2.0863 | 2.1011 | met on the schematic |
+| Band-pass gain at f0 | at least -0.5, at most 0.5 | 0.11491 | dB | fast | -0.085377 | 0.11491 | met on the schematic |
+| Low-pass output offset current, no offset trim, mismatch sigma | at most 500 | 251.66 | nA | tt, sigma of 40 samples | 251.66 | 251.66 | met on the schematic |
+| THD at the low-pass output, 10 uA peak at 200 kHz | at most -40 | -52.79 | dB | fast | -57.07 | -52.79 | met on the schematic |
+| Test-mode frequency against the same corner's AC f0 | at most 5 | 2.0004 | % | fast | 0.47369 | 2.0004 | met on the schematic |
+| Test-mode oscillation at 90% amplitude after enable | at most 50 | 0.17591 | us | slow | 0 | 0.17591 | met on the schematic |
 | Supply current at Q = 1 with the test path off | at most 900 | 874.66 | uA | tt | 874.66 | 874.66 | met on the schematic |
-| Phase margin of every feedback amplifier with its real load | at least 45 | 73.797 | deg | fast | 73.797 | 91.831 | met on the schematic |
-| Settling of the operating point after a supply ramp | at most 20 | 0.735 | us | slow | 0.665 | 0.735 | met on the schematic |
-| Model f0 against the transistors | at most 3 | 0.57608 | % | slow | 0.44421 | 0.57608 | met on the schematic |
+| Phase margin of every feedback amplifier with its real load | at least 45 | 73.645 | deg | fast | 73.645 | 91.878 | met on the schematic |
+| Settling of the operating point after a supply ramp | at most 20 | 0.745 | us | slow | 0.675 | 0.745 | met on the schematic |
+| Model f0 against the transistors | at most 3 | 0.65231 | % | slow | 0.52418 | 0.65231 | met on the schematic |
 | Counter self-checking bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Counter setup slack, slow and fast | at least 0 | 14.95 | ns | tt | 14.95 | 14.95 | met |
 | Counter hold slack, slow and fast | at least 0 | 0.1074 | ns | tt | 0.1074 | 0.1074 | met |
 | Counter routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Q at setting 2 within 10% | at least 1.8, at most 2.2 | 2.0901 |  | fast | 2.0524 | 2.0901 | met on the schematic (stretch) |
-| THD at the low-pass output, stretch | at most -46 | -52.84 | dB | fast | -57.13 | -52.84 | met on the schematic (stretch) |
+| Q at setting 2 within 10% | at least 1.8, at most 2.2 | 2.1011 |  | slow | 2.0863 | 2.1011 | met on the schematic (stretch) |
+| THD at the low-pass output, stretch | at most -46 | -52.79 | dB | fast | -57.07 | -52.79 | met on the schematic (stretch) |
 | Area of the drawn DOCCIII core | no limit | 59966 | um2 | the bounding box of pelif_docciii | 59966 | 59966 | measured (stretch) |
 | Phase margin of the loop that DOCCII2's Z- copy closes through its own y input | at least 45 | 180 | deg | tt | 180 | 180 | met on the schematic |
-| Low-pass output offset current without mismatch, at every corner | at least -500, at most 500 | -51.928 | nA | fast | -51.928 | -0.45038 | met on the schematic |
-| Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it | at most 2 | 0.85942 | % | fast | 0.015968 | 0.85942 | met on the schematic |
+| Low-pass output offset current without mismatch, at every corner | at least -500, at most 500 | -51.961 | nA | fast | -51.961 | -0.47183 | met on the schematic |
+| Gain of every conveyor copy at 2 MHz against its design ratio, as the model fits it | at most 2 | 1.0423 | % | fast | 0.08551 | 1.0423 | met on the schematic |
+| All-pass phase of the model against the transistors at a quarter, one and four times the trimmed f0, Q = 1, aen high | at least -5, at most 5 | -1.1433 | deg | slow | -1.1433 | 0.65945 | met on the schematic |
+| Centre of bpb in a cascade of two model sections against the transistors' cascade, Q = 2, both at the filter's trimmed code | at least -3, at most 3 | 0.16794 | % | slow | 0.108 | 0.16794 | met on the schematic |
 | Phase margin of the test path's receiver and comparator follower loops with ten high | at least 45 | 46.914 | deg | fast | 46.914 | 58.247 | met |
 | Test-path gain from zt to inj at 2 MHz in every one of 40 mismatch samples, above the least gain that keeps the oscillation | at least 1.08 | 1.1014 |  | tt sample 11 | 1.1014 | 1.258 | met on the schematic |
 | Supply current at Q = 1, test path off, aen low | at most 880 | 874.66 | uA | tt | 874.66 | 874.66 | met on the schematic |
-| Test-mode frequency against the same corner's AC f0, held well inside the specification's limit | at most 3 | 1.7688 | % | fast | 0.55528 | 1.7688 | met on the schematic |
-| Peak gain of the loop that DOCCII2's Z- copy closes through its own y input, at least 6 dB under unity | at most -6 | -6.4585 | dB | slow | -9.6968 | -6.4585 | met on the schematic |
-| \|LP\|/\|HP\| - 1 at the trimmed f0, Q = 1 | at least -1.5, at most 1.5 | 1.976 | % | slow | -1.3616 | 1.976 | missed on the schematic |
-| Phase of LP against -HP at the trimmed f0, Q = 1 | at least -0.8, at most 0.8 | -0.65611 | deg | slow | -0.65611 | -0.044637 | met on the schematic |
-| Notch output at its minimum against its own pass band at f0/10, Q = 1, aen high | at least 30 | 41.882 | dB | slow | 41.882 | 47.88 | met on the schematic |
-| All-pass output magnitude from f0/10 to 10 f0, Q = 1, aen high | at least -0.5, at most 0.5 | -0.27613 | dB | tt | -0.27613 | 0.20131 | met on the schematic |
-| All-pass output magnitude from f0/10 to 10 f0, Q setting 2, aen high | at least -0.5, at most 0.5 | -0.44946 | dB | tt | -0.44946 | -0.30977 | met on the schematic |
-| All-pass phase lag at the trimmed f0 against its phase at 1 kHz, Q = 1, aen high | at least 175, at most 185 | 184.01 | deg | fast | 181.63 | 184.01 | met on the schematic |
-| Trimmed f0 with aen high against aen low, ap open, Q = 1 | at least -0.5, at most 0.5 | -0.0014417 | % | tt | -0.0014417 | -0.00098686 | met on the schematic |
-| Q at setting 2 with aen high against aen low, ap open | at least -1, at most 1 | -0.010211 | % | fast | -0.010211 | -0.0080159 | met on the schematic |
-| Band-pass gain at f0 with aen high against aen low, ap open, Q = 1 | at least -0.1, at most 0.1 | -0.00026082 | dB | fast | -0.00026082 | -0.00021031 | met on the schematic |
-| THD at the notch output, 10 uA peak at 200 kHz, Q = 1, aen high | at most -40 | -54.85 | dB | fast | -56 | -54.85 | met on the schematic |
+| Test-mode frequency against the same corner's AC f0, held well inside the specification's limit | at most 3 | 2.0004 | % | fast | 0.47369 | 2.0004 | met on the schematic |
+| Peak gain of the loop that DOCCII2's Z- copy closes through its own y input, at least 6 dB under unity | at most -6 | -7.0231 | dB | slow | -9.8594 | -7.0231 | met on the schematic |
+| \|LP\|/\|HP\| - 1 at the trimmed f0, Q = 1 | at least -1.5, at most 1.5 | 1.4607 | % | slow | -1.4574 | 1.4607 | met on the schematic |
+| Phase of LP against -HP at the trimmed f0, Q = 1 | at least -0.8, at most 0.8 | -0.5283 | deg | slow | -0.5283 | 0.0094214 | met on the schematic |
+| Notch output at its minimum against its own pass band at f0/10, Q = 1, aen high | at least 30 | 43.82 | dB | fast | 43.82 | 46.142 | met on the schematic |
+| All-pass output magnitude from f0/10 to 10 f0, Q = 1, aen high | at least -0.5, at most 0.5 | -0.28677 | dB | slow | -0.28677 | 0.12892 | met on the schematic |
+| All-pass output magnitude from f0/10 to 10 f0, Q setting 2, aen high | at least -0.5, at most 0.5 | -0.47303 | dB | tt | -0.47303 | -0.30683 | met on the schematic |
+| All-pass phase lag at the trimmed f0 against its phase at 1 kHz, Q = 1, aen high | at least 175, at most 185 | 184.24 | deg | fast | 182.18 | 184.24 | met on the schematic |
+| Trimmed f0 with aen high against aen low, ap open, Q = 1 | at least -0.5, at most 0.5 | -0.0080553 | % | slow | -0.0080553 | -0.0059885 | met on the schematic |
+| Q at setting 2 with aen high against aen low, ap open | at least -1, at most 1 | -0.0054869 | % | fast | -0.0054869 | 4.9465e-05 | met on the schematic |
+| Band-pass gain at f0 with aen high against aen low, ap open, Q = 1 | at least -0.1, at most 0.1 | -0.00059225 | dB | slow | -0.00059225 | -0.00041968 | met on the schematic |
+| THD at the notch output, 10 uA peak at 200 kHz, Q = 1, aen high | at most -40 | -54.79 | dB | fast | -55.94 | -54.79 | met on the schematic |
 | Supply current at Q = 1 with the test path off and aen high | at most 1050 | 1025 | uA | tt | 1025 | 1025 | met on the schematic |
+| Centre of bpb, both sections trimmed at 27 C and held, Q = 2 in both | at least 1920000, at most 2080000 | 2.0583e+06 | Hz | slow | 2.0051e+06 | 2.0583e+06 | met on the schematic |
+| Gain of bpb at its centre, Q = 2 in both sections | at least -1, at most 1 | 0.37454 | dB | fast | 0.07726 | 0.37454 | met on the schematic |
+| bpb against the product of the sections' ideal band-pass biquads of their measured f0 and Q, at a quarter, one and four times its centre, Q = 2 | at most 1 | 0.48146 | dB | slow | 0.12632 | 0.48146 | met on the schematic |
+| THD at bpb, 10 uA peak at the centre of bpb, Q = 1 in both sections | at most -40 | -43.871 | dB | fast | -53.465 | -43.871 | met on the schematic |
+| Test-mode frequency of each section with the other idle, against its own AC f0 | at least -5, at most 5 | 0.56409 | % | tt | 0.082845 | 0.56409 | met on the schematic |
+| Supply current of the cascade at Q = 1, test paths off, aen low | at most 1800 | 1749.3 | uA | tt | 1749.3 | 1749.3 | met on the schematic |
 
-The drawn DOCCIII, judged by `signoff run signoff/pelif_docciii.toml` in the same CI run on its extracted netlist (capacitance only): SIGNOFF PASS, with the kit's DRC clean, an LVS match and 1614 fF of extracted wiring.
+The drawn conveyors, each judged by its own configuration in the same CI run on its extracted netlist (capacitance only), with the kit's DRC clean and an LVS match:
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+| Block | Row | Limit | Worst | Where | Status | Area | Wiring |
 |---|---|---|---|---|---|---|---|
-| DOCCIII alone: bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm | at least -0.5, at most 0.5 | -0.048182 | dB | slow | -0.048182 | -0.013237 | met |
-| Area of the drawn DOCCIII core | no limit | 59966 | um2 | the bounding box of pelif_docciii | 59966 | 59966 | measured (stretch) |
+| DOCCIII | bp copy over the in-phase part of its y current at 2 MHz, R2 of 20 and 40 kOhm | within 0.5 dB | -0.044 dB | slow | met | 59,966 um2 | 1610 fF |
+| DOCCII1 | zo over the x current at 2 MHz, R1 of 20 and 10 kOhm | within 0.1 dB | -0.065 dB | fast | met | 39,956 um2 | 1369 fF |
+| DOCCII2 | zo over four times the x current at 2 MHz, x on its part of C2 | within 0.1 dB | -0.122 dB | fast | open | 49,636 um2 | 1659 fF |
 
-The datasheet (doc/datasheet.rst) has the figures at every corner, the counter, the model, noise and full scale. The crossings that CI leaves out are recorded in runs/crossings.md, where every locked row is met. The project's own rows on the notch and all-pass outputs are judged only at the three corners, and at the crossings some of their figures lie outside those limits: LP against -HP reads -1.72 deg at ss_3v0_hot, +0.91 deg at ff_3v6_cold and -1.25 deg at ff_wcs (limit 0.8), |LP|/|HP| reads +1.79% at ss_3v6_cold (limit 1.5), and the all-pass at Q = 2 is off by +0.98, +0.74, -0.72, -0.57 and -0.55 dB at ss_3v0_hot, ff_wcs, ff_3v6_cold, ss_3v6_cold and ss_bcs (limit 0.5). The notch stays at 31.4 dB or deeper.
+x1, x2 and x3 carry 37.2, 72.3 and 37.0 fF of extracted wiring and follower well at 1.65 V, against the schematic's 30, 80 and 30 fF (+-10 fF), runs/x1_node.txt, x2_node.txt and x3_node.txt.
+
+The cascade pelif_filter4 meets its six rows at every corner that each names: its bpb centre reads 2.005 to 2.058 MHz at Q = 2, its gain +0.08 to +0.37 dB, its shape within 0.48 dB of the ideal product, its THD -43.9 dB at worst, each section's test mode within 0.56% of its own f0, and it draws 1749 uA.
+
+The datasheet (doc/datasheet.rst) has the figures at every corner, the cascade, the counter, the model, noise and full scale. The crossings that CI leaves out are recorded in runs/crossings.md, made with DOCCII1 and DOCCII2 as schematics (commit 67b79e4) and not remade since they were drawn. There every locked row is met, and some of the project's own rows on the notch and all-pass outputs lie outside their limits: LP against -HP reads -1.72 deg at ss_3v0_hot, +0.91 deg at ff_3v6_cold and -1.25 deg at ff_wcs (limit 0.8), |LP|/|HP| reads +1.79% at ss_3v6_cold (limit 1.5), and the all-pass at Q = 2 is off by +0.98, +0.74, -0.72, -0.57 and -0.55 dB at ss_3v0_hot, ff_wcs, ff_3v6_cold, ss_3v6_cold and ss_bcs (limit 0.5). The notch stays at 31.4 dB or deeper.
 
 ## Set-up
 
