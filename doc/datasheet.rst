@@ -688,21 +688,22 @@ so the in-band full scale there is 5 uA. The cascade draws 1749 uA
    * - cascade_testmode: test mode of A and of B against its own AC f0 (%)
      - within 5
      - 0.56 and 0.08
-     - 
-     - 
+     - not run
+     - not run
    * - cascade_idd: supply current, Q = 1, test and aux off (uA)
      - at most 1800
      - 1749
-     - 
-     - 
+     - not run
+     - not run
    * - Trim codes of A and B
-     - 
+     - none
      - 6 and 6
      - 1 and 1
      - 13 and 13
 
 The rows are the project's own and come from the cascade, cascade_testmode
-and cascade_idd benches of the run under Key figures. The shape error is
+and cascade_idd benches of the run under Key figures. The test mode and the
+supply current are judged at the typical corner only. The shape error is
 largest at slow, where both sections sit at code 1, and the THD at fast is
 mostly the second harmonic.
 

@@ -17,7 +17,6 @@ QUICK_SWEEP = "dec 100 5e5 8e6"
 
 # 40 dB a decade in hp/lp makes its crossing exact on a coarse sweep.
 TRIM_SWEEP = "dec 50 6e5 7e6"
-TRIM_GROUP = 4
 
 # Q of section A from |lpa| at f0 against |lpa| a decade below
 Q_REFERENCE = 0.1
@@ -93,26 +92,16 @@ def trim_search(corner):
     so one sweep per code serves both.
     """
     outputs = ("lpa", "hpa", "lpb", "hpb")
-
-    # The operating point at every code takes most of the time, so the codes
-    # run in four decks side by side, each from the first code of its group.
-    decks = {}
-    for group in range(0, len(CODES), TRIM_GROUP):
-        codes = list(CODES)[group:group + TRIM_GROUP]
-        control = []
-        for code in codes:
-            for section in SECTIONS:
-                for bit, name in zip(code_bits(code), trim_names(section)):
-                    control.append(f"alter v{name} dc = {bit * TRIM_VDD:g}")
-            control += [f"ac {TRIM_SWEEP}", *output_lets(outputs),
-                        f"wrdata trim_{code:02d}.txt {' '.join(outputs)}"]
-        decks[f"trim_{codes[0]:02d}_{codes[-1]:02d}"] = deck(
-            f"cascade trim search, codes {codes[0]} to {codes[-1]}", corner.header_at(TRIM_TEMP, TRIM_VDD),
-            corner.netlist, testbench({section: codes[0] for section in SECTIONS}), "\n".join(control))
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
-        runs = [pool.submit(run_ngspice, corner.folder, name, text) for name, text in decks.items()]
-        for run in runs:
-            run.result()
+    control = []
+    for code in CODES:
+        for section in SECTIONS:
+            for bit, name in zip(code_bits(code), trim_names(section)):
+                control.append(f"alter v{name} dc = {bit * TRIM_VDD:g}")
+        control += [f"ac {TRIM_SWEEP}", *output_lets(outputs),
+                    f"wrdata trim_{code:02d}.txt {' '.join(outputs)}"]
+    text = deck("cascade trim search", corner.header_at(TRIM_TEMP, TRIM_VDD), corner.netlist,
+                testbench({section: 0 for section in SECTIONS}), "\n".join(control))
+    run_ngspice(corner.folder, "trim", text)
 
     f0s = {section: [] for section in SECTIONS}
     for code in CODES:
