@@ -508,3 +508,14 @@ layout, which the patch did not reach. Each fault now patches the conveyor's
 tables too and redraws the layouts (``make layout``) before its bench runs,
 so the fault is in the extracted netlist as it would be on silicon. The CI
 run named under Key figures in the datasheet catches all three.
+
+Cascade trim in parallel decks slowed CI
+----------------------------------------
+
+Running the cascade benches' sixteen trim codes as four ngspice decks side by
+side gave the same tables in a quarter of the bench's time, but in CI (commit
+bdfcd4e) the spec group took 1585 s instead of 1239 s: the extra runs took
+cores from the three test-mode benches, which are the longest and end last.
+The trim went back to one deck. CI with the same benches took 29.0 and 31.3
+minutes in two clean-clone runs (commits 7af5ba9 and 7f7e97a), so its time
+stays on the open list.
