@@ -718,9 +718,11 @@ Trim
 The trim code is picked at 27 C and 3.3 V with the corner's process, as a
 tester would, and is then held over supply and temperature. Each code step
 adds 0.14 pF to C1 and to C2, split 3:1 like the bank, or 3.3% of the whole
-capacitor, so f0 moves about 1.7% a step. In the run above typical picks code
-7, slow code 1 and fast code 13, which leaves one or two steps of range at
-each end. The curves below are the trim searches of that run.
+capacitor, so f0 moves by the same fraction: 3.3% a step on average in the
+typical trim search of the run above, and 2.5% to 4.1% between neighbouring
+codes. In that run typical picks code 6, slow code 1 and fast code 13, which
+leaves one or two steps of range at each end. The curves below are the trim
+searches of that run.
 
 .. image:: trim_codes.png
 
@@ -773,13 +775,17 @@ count starts at 12 us and holds 408 with done high.
      - asynchronous reset, active low
    * - start
      - input
-     - sampled on clk, starts a count
+     - sampled on clk, starts a count; at least three clk cycles after rst_n
+       rises
    * - osc
      - input
      - the comparator output, synchronised by two flops
    * - count[11:0]
      - output
-     - clk cycles over 16 osc periods, held until the next start; saturates at 4095
+     - clk cycles over 16 osc periods, held until the next start; saturates
+       at 4095 once counting has begun. With no rising edge of osc after
+       start, done stays low and count reads 0, so the tester needs its own
+       time-out
    * - done
      - output
      - high while count holds a finished result

@@ -6,8 +6,11 @@
 // a third flop finds its rising edges. A start pulse clears the result and arms
 // the counter, which then counts clk cycles from the next rising edge of osc to
 // the 16th rising edge after it and holds that count with done asserted until
-// the next start. The count saturates at 4095 and the measurement then ends with
-// done asserted, so a stalled or very slow oscillator reads as full scale.
+// the next start. Once counting has begun, the count saturates at 4095 and the
+// measurement then ends with done asserted, so a very slow oscillator reads as
+// full scale. With no rising edge of osc after start (osc held low or high),
+// the counter stays armed: done stays low and count reads 0, so the tester
+// needs its own time-out.
 
 module pelif_counter (
     input  logic        clk,
