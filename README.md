@@ -58,7 +58,7 @@ with w0 = 1/sqrt(R1R2C1C2) and Q = sqrt(R2C2/(R1C1)).
 
 ## Results
 
-Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit 7af5ba9 on 2026-12-25, which ended in 29.0 minutes on 8 cores (28 min 59 s). The filter ends in SIGNOFF PASS, and so do the drawn DOCCIII and DOCCII1. The drawn DOCCII2 ends in SIGNOFF OPEN on its own row, which signoff/pending lists with three recorded attempts beside the parts of the plan not built yet (the other blocks drawn, the supply-ripple row, a defined level for the bank's switched segments): DOCCII2's zo over four times its x current reads -0.122 dB at fast against 0.1 dB. Only SIGNOFF PASS is signed off. The three conveyors are simulated from their extracted layouts (capacitance only, with the junction of each follower's well on x computed from the drawn well), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, the last three drawn into the layouts, a counter over 15 periods, and port labels on the wrong track of the conveyors' layouts) were each caught. The rows after the DOCCIII's area are the project's own. The commits after 7af5ba9 change only the documents, comments in the Makefile and in the counter's RTL, the line numbers of the counter fault's patch, and the plots drawn from this run. A trial in between ran the cascade's trim codes in four decks side by side (commit bdfcd4e): its tables were the same, but the spec group took 1585 s instead of 1239 s, because the extra runs slowed the test-mode benches, which are the longest, so it was taken back. The CI run of 7f7e97a, with the same benches as 7af5ba9, ended with the same verdicts in 31.3 minutes, over the 30-minute aim, so the CI time stays on signoff/pending.
+Figures from `signoff run signoff/pelif.toml`, run by `.ci/run` in a clean clone of commit 7af5ba9 on 2026-12-25, which ended in 29.0 minutes on 8 cores (28 min 59 s). The filter ends in SIGNOFF PASS, and so do the drawn DOCCIII and DOCCII1. The drawn DOCCII2 ends in SIGNOFF OPEN on its own row, which signoff/pending lists with three recorded attempts beside the parts of the plan not built yet (the other blocks drawn, the supply-ripple row, a defined level for the bank's switched segments): DOCCII2's zo over four times its x current reads -0.122 dB at fast against 0.1 dB. Only SIGNOFF PASS is signed off. The three conveyors are simulated from their extracted layouts (capacitance only, with the junction of each follower's well on x computed from the drawn well), and the other blocks from their schematics with junction areas and estimated wire loads; signoff labels such rows "on the schematic". The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -20 C, wcs passives) and fast (ff, 3.6 V, 85 C, bcs passives), and Where names the corner of the worst value. The planted faults (C2 wired like C1, one finger too many in DOCCII1's LP copy, DOCCII2's za copy with three units of four, DOCCII1's za copy without its lag, the last three drawn into the layouts, a counter over 15 periods, and port labels on the wrong track of the conveyors' layouts) were each caught. The rows after the DOCCIII's area are the project's own. The commits after 7af5ba9 change only the documents, a comment in the Makefile, the header comment of the counter's RTL, the line numbers of the counter fault's patch, and the plots drawn from this run. A trial in between ran the cascade's trim codes in four decks side by side (commit bdfcd4e): its tables were the same, but the spec group took 1585 s instead of 1239 s, because the extra runs slowed the test-mode benches, which are the longest, so it was taken back. The CI run of 7f7e97a, with the same benches as 7af5ba9, ended with the same verdicts in 31.3 minutes, and that of d55f891 in 33.4 minutes, both over the 30-minute aim, so the CI time stays on signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
